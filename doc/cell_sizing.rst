@@ -1,0 +1,155 @@
+Bitcell sizing
+==============
+
+lubsr6_bitcell is a 6T cell with long-L pull-ups and pull-downs and a
+minimum-length pass gate. Its sizes come from a sweep of Gamma, the product
+of the pull-up ratio and the cell ratio, following "Static noise margin
+trade-offs for 6T-SRAM cell sizing in 28 nm UTBB FD-SOI CMOS technology"
+(Microelectronics Journal, 2018).
+
+.. list-table:: Chosen sizes (W/L in um)
+   :header-rows: 1
+
+   * - Device
+     - Model
+     - W/L
+     - Reason
+   * - pull-up (MPU1, MPU2)
+     - pfet_01v8
+     - 0.42/0.35
+     - long L for leakage, minimum W so that writes win
+   * - pull-down (MPD1, MPD2)
+     - nfet_01v8
+     - 0.84/0.35
+     - long L for leakage, twice the minimum area for mismatch
+   * - pass gate (MPG1, MPG2)
+     - nfet_01v8
+     - 0.42/0.15
+     - minimum L, so the underdriven word line still gives read current
+
+With PR = (W/L)PU / (W/L)PG and CR = (W/L)PD / (W/L)PG, the chosen cell has
+PR = 0.43, CR = 0.86 and Gamma = 0.37. Q is on the BL side and QB on the BLB
+side, and both are ports so that the SNM benches can force them.
+
+What changed from the reference sizing
+--------------------------------------
+
+The reference sizes its cell in a thin-body FD-SOI process and tunes it with
+back-gate bias. Bulk SKY130 has no back gate, so every margin here comes from
+geometry and from the word-line level alone. Section 2 of the reference
+derives the write SNM of the cell in sub-threshold, where drain current is
+exponential in gate voltage and DIBL and body bias enter as threshold shifts.
+At 1.62 V the SKY130 devices of this cell run in strong inversion during a
+read or a write, so those closed-form expressions do not carry over and the
+margins are taken from simulated butterflies instead. DIBL also differs. The
+0.35 um pull-up and pull-down of this cell show much less of it than the
+short devices of the reference, which is a further reason to lengthen them
+here, besides leakage.
+
+The reference's later sections, "Γ-based sizing" and "Monte Carlo analysis",
+are cited by title only. What carries over is the method: raise the pull-up
+and pull-down lengths for leakage, sweep Gamma, and recover read margin by
+lowering the word line during reads.
+
+The Gamma sweep
+---------------
+
+You run the sweep with ``make gamma``, which runs ``python3 tools/gamma.py``
+after the netlists are made. It simulates the schematic at tt, 1.62 V, 27 C
+with the pass gate fixed at 0.42/0.15 and L = 0.35 on the pull-up and
+pull-down. The pull-up width takes 0.42, 0.6, 0.84 and 1.2 um and the
+pull-down width 0.42, 0.84, 1.26 and 1.68 um. The read SNM uses the word line
+from lubsr6_wl_rail at the mid trim code, simulated in the same run
+(1.317 V at tt, 1.62 V). The write SNM uses a full word line with BL at 0 V.
+The table goes to ``build/gamma/gamma.csv`` and the plot to
+``doc/plots/gamma.png``.
+
+.. figure:: plots/gamma.png
+
+   Read and write SNM against Gamma (``make gamma``, schematic, tt, 1.62 V,
+   27 C). The star marks the chosen cell.
+
+Read SNM rises mainly with the cell ratio and write SNM falls with the
+pull-up ratio. Over the whole sweep both stay far above their limits
+(read SNM 352 to 476 mV, write SNM 593 to 689 mV), because at 1.62 V the
+devices are in strong inversion and the underdriven word line weakens the
+pass gate during reads. The choice is therefore set by leakage, area and
+mismatch rather than by the nominal margins. The smallest pull-up keeps the
+write margin highest and its leakage lowest. The pull-down at twice the
+minimum width adds 56 mV of read SNM over the minimum width and halves its
+threshold variance, while a wider one gains little more read margin.
+
+Static noise margin definitions
+-------------------------------
+
+``tools/snm.py`` extracts the margins from the two transfer curves of the
+cell. The plane is rotated by 45 degrees, so the largest square inside a lobe
+has its diagonal vertical and its side is the largest gap between the rotated
+curves divided by the square root of 2. The method is exact for decreasing
+transfer curves.
+
+- Hold and read SNM are the side of the square in the smaller lobe.
+  A monostable cell gives a negative figure.
+- Write SNM is taken in the lobe that the write must remove, which is the
+  weaker lobe. It is the side of the smallest square that fits between the
+  curves where that lobe used to be, positive once the cell is written. If
+  the lobe survives, the figure is minus the side of the largest square still
+  inside it.
+
+Measured margins
+----------------
+
+The sign-off benches force Q, then QB, of one cell instance through a
+resistor switched between 1 mohm and 1 Tohm, so that both curves of a
+mismatch sample come from the same draw. The figures below are nominal
+(no mismatch), schematic, at 1.62 V (``signoff sim`` with ``--at vdd=1.62
+--samples 0``).
+
+.. list-table:: SNM at each corner, schematic, 1.62 V, nominal
+   :header-rows: 1
+
+   * - Corner
+     - rsnm (mV)
+     - vwl_v (V)
+     - wsnm (mV)
+     - hsnm (mV)
+     - vdda_v (V)
+   * - tt_27C_1v80
+     - 413.3
+     - 1.317
+     - 660.2
+     - 505.4
+     - 1.181
+   * - ss_0C_1v62
+     - 462.7
+     - 1.293
+     - 641.1
+     - 426.8
+     - 1.087
+   * - ff_70C_1v98
+     - 345.7
+     - 1.364
+     - 673.5
+     - 541.7
+     - 1.297
+   * - sf_0C_1v62
+     - 331.9
+     - 1.361
+     - 713.4
+     - 463.9
+     - 1.055
+   * - fs_70C_1v62
+     - 485.8
+     - 1.297
+     - 620.7
+     - 590.7
+     - 1.334
+
+A five-sample mismatch run at tt_27C_1v80 gave a read SNM sigma of 20.7 mV
+and a write SNM sigma of 7.5 mV, which leaves mean minus 3 sigma at 337 mV
+and 645 mV against limits of 90 mV and 100 mV. The 30-sample runs at every
+corner are made by the sign-off and were not run here.
+
+The read current was checked at ss_0C_1v62 with the word line from the rail
+through a row driver. The cell pulls a 25 fF bitline down by 0.2 V in
+0.64 ns after the word line crosses 0.5 V, against roughly 2 ns allowed.

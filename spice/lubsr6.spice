@@ -1,0 +1,67 @@
+* lubsr6 macro, 16 words by 16 bits
+
+.subckt lubsr6 VDD VSS CLK RESET_N SLEEP READY EN WE ADDR3 ADDR2 ADDR1 ADDR0
++ DIN15 DIN14 DIN13 DIN12 DIN11 DIN10 DIN9 DIN8 DIN7 DIN6 DIN5 DIN4 DIN3 DIN2 DIN1 DIN0
++ DOUT15 DOUT14 DOUT13 DOUT12 DOUT11 DOUT10 DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0
++ TRIM1 TRIM0
+
+* control
+xseq CLK RESET_N SLEEP EN WE ADDR3 ADDR2 ADDR1 ADDR0 rdone a3 a2 a1 a0
++ wlen_n wmode wden dle pre_n sae hdr_n bleed_en READY VDD VSS lubsr6_sequencer
+
+* array supply and word-line rail
+xhdr hdr_n VDD vdda lubsr6_header
+xrail VDD VSS bleed_en TRIM1 TRIM0 wmode vrail lubsr6_wl_rail
+
+* rows and replica
+xdec a3 a2 a1 a0 wlen_n vrail VDD VSS wl15 wl14 wl13 wl12 wl11 wl10 wl9 wl8 wl7 wl6 wl5 wl4 wl3 wl2 wl1 wl0 lubsr6_decoder
+xrep wlen_n pre_n rdone vrail VDD vdda VSS lubsr6_replica
+
+* columns
+xcol0 wl15 wl14 wl13 wl12 wl11 wl10 wl9 wl8 wl7 wl6 wl5 wl4 wl3 wl2 wl1 wl0 DIN0 DOUT0 dle wden pre_n sae VDD vdda VSS lubsr6_column
+xcol1 wl15 wl14 wl13 wl12 wl11 wl10 wl9 wl8 wl7 wl6 wl5 wl4 wl3 wl2 wl1 wl0 DIN1 DOUT1 dle wden pre_n sae VDD vdda VSS lubsr6_column
+xcol2 wl15 wl14 wl13 wl12 wl11 wl10 wl9 wl8 wl7 wl6 wl5 wl4 wl3 wl2 wl1 wl0 DIN2 DOUT2 dle wden pre_n sae VDD vdda VSS lubsr6_column
+xcol3 wl15 wl14 wl13 wl12 wl11 wl10 wl9 wl8 wl7 wl6 wl5 wl4 wl3 wl2 wl1 wl0 DIN3 DOUT3 dle wden pre_n sae VDD vdda VSS lubsr6_column
+xcol4 wl15 wl14 wl13 wl12 wl11 wl10 wl9 wl8 wl7 wl6 wl5 wl4 wl3 wl2 wl1 wl0 DIN4 DOUT4 dle wden pre_n sae VDD vdda VSS lubsr6_column
+xcol5 wl15 wl14 wl13 wl12 wl11 wl10 wl9 wl8 wl7 wl6 wl5 wl4 wl3 wl2 wl1 wl0 DIN5 DOUT5 dle wden pre_n sae VDD vdda VSS lubsr6_column
+xcol6 wl15 wl14 wl13 wl12 wl11 wl10 wl9 wl8 wl7 wl6 wl5 wl4 wl3 wl2 wl1 wl0 DIN6 DOUT6 dle wden pre_n sae VDD vdda VSS lubsr6_column
+xcol7 wl15 wl14 wl13 wl12 wl11 wl10 wl9 wl8 wl7 wl6 wl5 wl4 wl3 wl2 wl1 wl0 DIN7 DOUT7 dle wden pre_n sae VDD vdda VSS lubsr6_column
+xcol8 wl15 wl14 wl13 wl12 wl11 wl10 wl9 wl8 wl7 wl6 wl5 wl4 wl3 wl2 wl1 wl0 DIN8 DOUT8 dle wden pre_n sae VDD vdda VSS lubsr6_column
+xcol9 wl15 wl14 wl13 wl12 wl11 wl10 wl9 wl8 wl7 wl6 wl5 wl4 wl3 wl2 wl1 wl0 DIN9 DOUT9 dle wden pre_n sae VDD vdda VSS lubsr6_column
+xcol10 wl15 wl14 wl13 wl12 wl11 wl10 wl9 wl8 wl7 wl6 wl5 wl4 wl3 wl2 wl1 wl0 DIN10 DOUT10 dle wden pre_n sae VDD vdda VSS lubsr6_column
+xcol11 wl15 wl14 wl13 wl12 wl11 wl10 wl9 wl8 wl7 wl6 wl5 wl4 wl3 wl2 wl1 wl0 DIN11 DOUT11 dle wden pre_n sae VDD vdda VSS lubsr6_column
+xcol12 wl15 wl14 wl13 wl12 wl11 wl10 wl9 wl8 wl7 wl6 wl5 wl4 wl3 wl2 wl1 wl0 DIN12 DOUT12 dle wden pre_n sae VDD vdda VSS lubsr6_column
+xcol13 wl15 wl14 wl13 wl12 wl11 wl10 wl9 wl8 wl7 wl6 wl5 wl4 wl3 wl2 wl1 wl0 DIN13 DOUT13 dle wden pre_n sae VDD vdda VSS lubsr6_column
+xcol14 wl15 wl14 wl13 wl12 wl11 wl10 wl9 wl8 wl7 wl6 wl5 wl4 wl3 wl2 wl1 wl0 DIN14 DOUT14 dle wden pre_n sae VDD vdda VSS lubsr6_column
+xcol15 wl15 wl14 wl13 wl12 wl11 wl10 wl9 wl8 wl7 wl6 wl5 wl4 wl3 wl2 wl1 wl0 DIN15 DOUT15 dle wden pre_n sae VDD vdda VSS lubsr6_column
+
+* word-line wire, 16 cell pitches of strapped poly (about 64 um at 0.15 fF/um)
+cwire_wl0 wl0 VSS 10f
+cwire_wl1 wl1 VSS 10f
+cwire_wl2 wl2 VSS 10f
+cwire_wl3 wl3 VSS 10f
+cwire_wl4 wl4 VSS 10f
+cwire_wl5 wl5 VSS 10f
+cwire_wl6 wl6 VSS 10f
+cwire_wl7 wl7 VSS 10f
+cwire_wl8 wl8 VSS 10f
+cwire_wl9 wl9 VSS 10f
+cwire_wl10 wl10 VSS 10f
+cwire_wl11 wl11 VSS 10f
+cwire_wl12 wl12 VSS 10f
+cwire_wl13 wl13 VSS 10f
+cwire_wl14 wl14 VSS 10f
+cwire_wl15 wl15 VSS 10f
+
+* control lines across the 16 columns (about 70 um of met2 at 0.12 fF/um, plus taps)
+cwire_pre_n pre_n VSS 10f
+cwire_sae sae VSS 10f
+cwire_dle dle VSS 10f
+cwire_wden wden VSS 10f
+cwire_wlen_n wlen_n VSS 5f
+
+* supply wiring: the VDDA mesh over the array (about 1000 um of met1 at 0.1 fF/um),
+* and VRAIL along the decoder (about 60 um of met2)
+cwire_vdda vdda VSS 100f
+cwire_vrail vrail VSS 8f
+.ends lubsr6
