@@ -1,26 +1,100 @@
 # lubsr6 build, run and test
+#
+#   make          netlists of the leaf schematics, the sequencer synthesised to
+#                 kit cells, its SPICE netlist, the generated netlists and benches
+#   make run      the main job: the whole macro at the typical corner
+#   make test     logic tests, pytest, signoff run on each configuration, pending list
+#   make gamma    the cell's Gamma sweep (CSV and PNG)
 
 PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/lubsr6.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all netlists run test gamma clean
+SEQUENCER_PORTS := CLK RESET_N SLEEP EN WE ADDR3 ADDR2 ADDR1 ADDR0 RDONE \
+  A3 A2 A1 A0 WLEN_N WMODE WDEN DLE PRE_N SAE HDR_N BLEED_EN READY VDD VSS
+KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+IVERILOG := iverilog -g2012
+IVERILOG_KIT := $(IVERILOG) -DFUNCTIONAL -DUNIT_DELAY=\#1 \
+  $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
 
-all: netlists
+GENERATED_SPICE := spice/lubsr6_column.spice spice/lubsr6_decoder.spice
+GENERATED_BENCHES := benches/function.sp benches/read.sp benches/sleep.sp
+
+.PHONY: all netlists sequencer run test logic pytest signoff gamma wl_rail_sweep clean
+
+all: netlists sequencer $(GENERATED_SPICE) $(GENERATED_BENCHES)
 
 netlists: $(NETLISTS)
 
+sequencer: build/netlist/lubsr6_sequencer.spice
+
 # netlist each leaf schematic as a subcircuit
 build/netlist/%.spice: xschem/%.sch
-	@mkdir -p build/netlist $(HOME)/.xschem
+	@mkdir -p build/netlist
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  -o build/netlist -N $*.spice $<
 	@test -s $@
+
+# sequencer: synthesis to sky130_fd_sc_hd, then a SPICE netlist of kit cells
+build/synth/lubsr6_sequencer.v: rtl/lubsr6_sequencer.sv synth/lubsr6_sequencer.tcl
+	@mkdir -p build/synth
+	TMPDIR=/tmp yosys -q -l build/synth/yosys.log -c synth/lubsr6_sequencer.tcl
+	@test -s $@
+
+build/netlist/lubsr6_sequencer.spice: build/synth/lubsr6_sequencer.v tools/yosys_to_spice.py
+	@mkdir -p build/netlist
+	$(PYTHON) tools/yosys_to_spice.py $< $@ --top lubsr6_sequencer --ports "$(SEQUENCER_PORTS)"
+
+# regular netlists typed by a script, committed beside it
+$(GENERATED_SPICE) &: spice/gen_levels.py
+	$(PYTHON) spice/gen_levels.py
+
+$(GENERATED_BENCHES) &: tools/gen_benches.py
+	$(PYTHON) tools/gen_benches.py --out benches
+
+# main job: the function bench on the whole macro at the typical corner
+run: all
+	$(SIGNOFF) sim $(CONFIG) function --corner tt_27C_1v80 --samples 0
+
+# sequencer logic: reset test and self-checking bench, on the RTL and on the gates
+logic: build/synth/lubsr6_sequencer.v
+	@mkdir -p build/logic
+	$(IVERILOG_KIT) -s tb_sequencer_reset -o build/logic/reset_rtl.vvp tb/tb_sequencer_reset.sv rtl/lubsr6_sequencer.sv
+	$(IVERILOG_KIT) -s tb_sequencer -o build/logic/bench_rtl.vvp tb/tb_sequencer.sv rtl/lubsr6_sequencer.sv
+	$(IVERILOG_KIT) -s tb_sequencer_reset -o build/logic/reset_gates.vvp tb/tb_sequencer_reset.sv build/synth/lubsr6_sequencer.v
+	$(IVERILOG_KIT) -s tb_sequencer -o build/logic/bench_gates.vvp tb/tb_sequencer.sv build/synth/lubsr6_sequencer.v
+	@status=0; for run in reset_rtl bench_rtl reset_gates bench_gates; do \
+	  vvp -n build/logic/$$run.vvp > build/logic/$$run.log 2>&1 || status=1; \
+	  line=$$(grep -E '^(unknown_outputs|failures) = [0-9]+$$' build/logic/$$run.log | tail -1); \
+	  echo "$$run: $${line:-no result line}"; \
+	  case "$$line" in *" = 0") ;; *) status=1 ;; esac; \
+	done; exit $$status
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@status=0; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  $(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
+
+test: all logic pytest signoff
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+gamma: netlists
+	$(PYTHON) tools/gamma.py
+
+wl_rail_sweep: netlists
+	$(PYTHON) tools/wl_rail_sweep.py
 
 clean:
 	rm -rf build

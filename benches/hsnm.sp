@@ -51,12 +51,10 @@ xreplica vdda vss hold_column
 * 272 cells at about 3 fF each of VDDA wiring and junction
 cvdda vdda 0 1p
 
-* cell under test on a copy of VDDA
-* The forcing source pulls microamps through the cell under test while a
-* node sits mid-rail, far more than the clamp carries, so the cell runs from
-* a bench copy of the array's VDDA and leaves the clamp loaded by the array.
-ecopy vdda_dut 0 vdda 0 1
-xcell bl_dut blb_dut vss vdda_dut vss q qb lubsr6_bitcell
+* cell under test, on the array's own VDDA. Where the forced node sits
+* against the cell's other inverter, the fight current is drawn from VDDA
+* through the clamp, so the lowest VDDA of each sweep is printed as vdda_v.
+xcell bl_dut blb_dut vss vdda vss q qb lubsr6_bitcell
 .nodeset v(q)=0 v(qb)=1.2
 
 * Forcing ramp, switched between 1 mohm and 1 Tohm by alter. A slow
@@ -72,8 +70,8 @@ save v(q) v(qb) v(vdda)
 * ramp Q, read QB
 alter rforce_q r=1e-3
 tran 0.5n 200n 0 1n
-let vdda_level = v(vdda)[0]
-set vdda_level = "$&vdda_level"
+let vdda_low_q = minimum(v(vdda))
+set vdda_low_q = "$&vdda_low_q"
 if length(v(qb)) > 100
   wrdata hsnm_q.txt v(q) v(qb)
 end
@@ -85,7 +83,10 @@ tran 0.5n 200n 0 1n
 if length(v(q)) > 100
   wrdata hsnm_qb.txt v(qb) v(q)
 end
+let vdda_low_qb = minimum(v(vdda))
+set vdda_low_qb = "$&vdda_low_qb"
 
-echo "vdda_v = $vdda_level"
+echo "vdda_v = $vdda_low_q"
+echo "vdda_sweep2_v = $vdda_low_qb"
 .endc
 .end
