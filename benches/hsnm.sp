@@ -51,42 +51,48 @@ xreplica vdda vss hold_column
 * 272 cells at about 3 fF each of VDDA wiring and junction
 cvdda vdda 0 1p
 
-* cell under test, on the array's own VDDA. Where the forced node sits
-* against the cell's other inverter, the fight current is drawn from VDDA
-* through the clamp, so the lowest VDDA of each sweep is printed as vdda_v.
-xcell bl_dut blb_dut vss vdda vss q qb lubsr6_bitcell
-.nodeset v(q)=0 v(qb)=1.2
+* two cells under test on the array's own VDDA, one for each half of the
+* butterfly, so one operating point serves both curves. Where a forced node
+* sits against the cell's other inverter, the fight current is drawn from
+* VDDA through the clamp; the lowest VDDA of the sweeps is printed.
+xcell_a bl_a blb_a vss vdda vss qa qba lubsr6_bitcell
+xcell_b bl_b blb_b vss vdda vss qb_b qbb lubsr6_bitcell
+.nodeset v(qa)=0 v(qba)=1.2 v(qb_b)=1.2 v(qbb)=0
 
-* Forcing ramp, switched between 1 mohm and 1 Tohm by alter. A slow
-* transient ramp replaces a DC sweep, because every DC point of this deck
-* costs a full operating point of the 272-cell array.
-vforce force 0 pwl(0 0 200n {vdd})
-rforce_q force q 1e12
-rforce_qb force qb 1e12
+* forcing ramps, 0 to the present VDDA so that no forced node lifts VDDA
+* through a pull-up; cell A's Q from 5 to 105 ns, then cell B's QB from
+* 105 to 205 ns. Each forcing source only reads VDDA.
+bforce_a qa 0 v = v(vdda) * min(max((time - 5n) / 100n, 0), 1)
+bforce_b qbb 0 v = v(vdda) * min(max((time - 105n) / 100n, 0), 1)
 
 .control
-save v(q) v(qb) v(vdda)
-
-* ramp Q, read QB
-alter rforce_q r=1e-3
-tran 0.5n 200n 0 1n
-let vdda_low_q = minimum(v(vdda))
-set vdda_low_q = "$&vdda_low_q"
-if length(v(qb)) > 100
-  wrdata hsnm_q.txt v(q) v(qb)
+save v(qa) v(qba) v(qb_b) v(qbb) v(vdda)
+tran 0.5n 210n 0 0.5n
+if length(v(vdda)) > 100
+  let vdda_hold = v(vdda)[0]
+  let vdda_low = minimum(v(vdda))
+  set vdda_hold = "$&vdda_hold"
+  set vdda_low = "$&vdda_low"
+  linearize v(qa) v(qba) v(qb_b) v(qbb)
+  * 0.5 ns grid: ramp A is points 10 to 210, ramp B points 210 to 410
+  let fa = v(qa)[10,210]
+  let ra = v(qba)[10,210]
+  let fb = v(qbb)[210,410]
+  let rb = v(qb_b)[210,410]
+  set lin = "$curplot"
+  * each curve in a plot of its own, scaled by its forced node
+  setplot new
+  let fa = {$lin}.fa
+  let ra = {$lin}.ra
+  setscale fa
+  wrdata hsnm_q.txt ra
+  setplot new
+  let fb = {$lin}.fb
+  let rb = {$lin}.rb
+  setscale fb
+  wrdata hsnm_qb.txt rb
+  echo "vdda_v = $vdda_hold"
+  echo "vdda_low_v = $vdda_low"
 end
-
-* ramp QB, read Q
-alter rforce_q r=1e12
-alter rforce_qb r=1e-3
-tran 0.5n 200n 0 1n
-if length(v(q)) > 100
-  wrdata hsnm_qb.txt v(qb) v(q)
-end
-let vdda_low_qb = minimum(v(vdda))
-set vdda_low_qb = "$&vdda_low_qb"
-
-echo "vdda_v = $vdda_low_q"
-echo "vdda_sweep2_v = $vdda_low_qb"
 .endc
 .end

@@ -61,7 +61,7 @@ pull-down. The pull-up width takes 0.42, 0.6, 0.84 and 1.2 um and the
 pull-down width 0.42, 0.84, 1.26 and 1.68 um. The read SNM uses the word line
 from lubsr6_wl_rail at the mid trim code, simulated in the same run
 (1.317 V at tt, 1.62 V). The write SNM uses a full word line with BL at 0 V.
-The table goes to ``build/gamma/gamma.csv`` and the plot to
+The table goes to ``doc/results/gamma_tt_1v62.csv`` and the plot to
 ``doc/plots/gamma.png``.
 
 .. figure:: plots/gamma.png

@@ -21,8 +21,12 @@ covers it. A finding whose covering run does not exist yet says so.
        0.8 V and VWL sits near 0.8 V instead of 1.22 to 1.47 V. The pass
        gate is left with too little overdrive and reads fail.
      - high
-     - The diode legs of ``lubsr6_wl_rail`` have their body tied to VWL
-       (isolated p-well), so the drop has no body effect.
+     - The diode legs of ``lubsr6_wl_rail`` are native devices
+       (nfet_03v3_nvt). They sit in the substrate, so the body effect is
+       still there, but the threshold with the source at VWL stays near
+       0.25 V. An nfet_01v8_lvt with its body on VWL (isolated p-well) had
+       no body effect but dropped about 0.5 V at the bleed current, which
+       is outside the 0.15 to 0.40 V window.
      - ``make wl_rail_sweep`` (four trim codes at tt, recorded in
        ``doc/results/wl_rail_trim_tt.csv``); ``rsnm`` prints ``vwl_v`` at
        every corner.
@@ -60,11 +64,13 @@ covers it. A finding whose covering run does not exist yet says so.
        level at cold and typical corners, so wake time and data retention
        would be judged from full supply.
      - medium
-     - The ``sleep`` bench starts in the settled sleep state: operating
-       point with RESET_N low and SLEEP high, cell and DOUT-latch states
-       preset.
-     - ``sleep`` (``t_wake``, ``sleep_errors``, ``i_retention`` with a VDDA
-       drift check).
+     - The ``sleep`` bench starts in the sleep state: operating point
+       with RESET_N low and SLEEP high, cell and DOUT-latch states preset,
+       and VDDA preset to 1.0 V, below the clamp level at every corner. The
+       clamp raises VDDA only slowly near its level, so the bench judges
+       retention from a lower VDDA than the settled one, and the retention
+       current is an upper bound that is printed only while VDDA rises.
+     - ``sleep`` (``t_wake``, ``sleep_errors``, ``i_retention``).
    * - R6
      - The CI budget came to 390 to 460 core-minutes on a recount of the
        transistors.
