@@ -1,10 +1,9 @@
 Design review
 =============
 
-The plan was read by reviewers who had only the specification and the plan,
-and who worked concrete cases through it by hand. Each finding below has its
-failing case, its severity, the fix taken into the design, and the run that
-covers it. A finding whose covering run does not exist yet says so.
+Each finding below is a failing case worked through the plan before any
+design work, with its severity, the fix taken into the design and the run
+that covers it. A finding whose covering run does not exist yet says so.
 
 .. list-table::
    :header-rows: 1

@@ -66,12 +66,6 @@ Write driver latch node floated
    its leakage flipped the held bit within a few hundred nanoseconds. The
    latch now holds its state with a feedback inverter.
 
-Sense amplifier output latch held the old word
-   The NAND latch behind the sense amplifier needed a larger split than the
-   amplifier gave before SAE ended, so DOUT kept the previous word. The
-   latch inputs now come from the amplifier's full-swing outputs after SAE,
-   and the latch resets with precharge.
-
 Sequencer
 ---------
 

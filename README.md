@@ -35,11 +35,41 @@ clamp holds the array supply VDDA at its retention level.
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), run by
-`signoff run signoff/lubsr6.toml` on RUN_DATE. The limits are the
-specification's.
+Every figure below comes from the schematic, because no layout is drawn yet.
+They were made by `signoff run signoff/lubsr6.toml` on 2026-12-25, which
+ended SIGNOFF OPEN with the rows below marked pending. Each figure is the
+worst over the corners and mismatch samples that the row names. The limits
+are the specification's.
 
-RESULTS_TABLE
+| Row | Limit | Result, schematic | Worst at | Status |
+|---|---|---|---|---|
+| function_typical | 0 wrong bits | 0 | tt_27C_1v80 | met |
+| function | 0 wrong bits | 0 at all five corners | | met |
+| t_access | 8 ns at 1.62 V | 3.90 ns | ss_0C_1v62 | met on the schematic; the slice is not drawn |
+| t_access_mismatch | 8 ns, 10 samples | 3.98 ns | ss_0C_1v62, sample 9 | met on the schematic; the slice is not drawn |
+| read_errors_mismatch | 0, 10 samples | 0 in 30 runs | | met on the schematic; the slice is not drawn |
+| t_access_stretch | 5 ns | 3.90 ns | ss_0C_1v62 | met (stretch) |
+| rsnm | 90 mV, mean - 3 sigma | 270.5 mV | ff_70C_1v98 | met |
+| wsnm | 100 mV, mean - 3 sigma | 566.3 mV | fs_70C_1v62 | met |
+| hsnm | 120 mV, mean - 3 sigma | 382.0 mV | ss_0C_1v62 | met |
+| i_retention | 400 nA | 159.5 nA (upper bound) | ff_70C_1v98 | met |
+| i_retention_stretch | 150 nA | 159.5 nA (upper bound) | ff_70C_1v98 | missed (stretch, gates nothing) |
+| t_wake | 200 ns | 128.0 ns | ss_0C_1v62 | met |
+| sleep_errors | 0 wrong bits | 0 | | met |
+| idd | 150 uA at tt, 1.8 V | 129.2 uA | tt_27C_1v80 | met |
+| logic_reset | 0 unknown outputs | 0 on the RTL and the gates | Icarus | met |
+| logic_bench | 0 failed checks | no bench around the model yet | | pending |
+| model_agreement | 15 % | no model yet | | pending |
+| flow_drc, flow_setup/hold_slow/fast | 0 violations, no negative slack | no flow script yet | | pending |
+
+The retention current is the bench's supply current while VDDA still rises
+towards its clamp level from 1.0 V, so it includes the charging of the array
+supply and is an upper bound. The supply current at the other corners is
+149.7 uA (ff_70C_1v98), 113.4 uA (fs_70C_1v62), 110.4 uA (sf_0C_1v62) and
+107.9 uA (ss_0C_1v62); the row holds only at tt. `signoff/pending` lists what
+is not built: the slice layout, the model, the logic bench around the model,
+the OpenROAD flow of the sequencer, the datasheet and the four planted
+faults.
 
 ## Set-up
 
