@@ -89,7 +89,10 @@ in `signoff/`, then prints `signoff/pending`. The last line of `signoff run`
 is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 every failing item stands in `signoff/pending`, which CI prints.
 
-CI_TIME
+On a clean clone with an empty HOME, `.ci/run` took 1407 s (23.5 minutes) on
+this machine's 8 cores on 2026-12-25, almost all of it in `signoff run`,
+which ran its benches for 1344 s. The five function runs take about 10 to
+12 minutes each and run side by side.
 
 | Target | What it does |
 |---|---|
