@@ -66,16 +66,18 @@ run: all
 # sequencer logic: reset test and self-checking bench, on the RTL and on the gates
 logic: build/synth/lubsr6_sequencer.v
 	@mkdir -p build/logic
-	$(IVERILOG_KIT) -s tb_sequencer_reset -o build/logic/reset_rtl.vvp tb/tb_sequencer_reset.sv rtl/lubsr6_sequencer.sv
 	$(IVERILOG_KIT) -s tb_sequencer -o build/logic/bench_rtl.vvp tb/tb_sequencer.sv rtl/lubsr6_sequencer.sv
-	$(IVERILOG_KIT) -s tb_sequencer_reset -o build/logic/reset_gates.vvp tb/tb_sequencer_reset.sv build/synth/lubsr6_sequencer.v
 	$(IVERILOG_KIT) -s tb_sequencer -o build/logic/bench_gates.vvp tb/tb_sequencer.sv build/synth/lubsr6_sequencer.v
-	@status=0; for run in reset_rtl bench_rtl reset_gates bench_gates; do \
+	@status=0; for run in bench_rtl bench_gates; do \
 	  vvp -n build/logic/$$run.vvp > build/logic/$$run.log 2>&1 || status=1; \
-	  line=$$(grep -E '^(unknown_outputs|failures) = [0-9]+$$' build/logic/$$run.log | tail -1); \
+	  line=$$(grep -E '^failures = [0-9]+$$' build/logic/$$run.log | tail -1); \
 	  echo "$$run: $${line:-no result line}"; \
 	  case "$$line" in *" = 0") ;; *) status=1 ;; esac; \
-	done; exit $$status
+	done; \
+	tb/run_reset.sh > build/logic/reset.log || status=1; \
+	cat build/logic/reset.log; \
+	grep -c '^unknown_outputs = 0$$' build/logic/reset.log | grep -qx 2 || status=1; \
+	exit $$status
 
 pytest:
 	$(PYTHON) -m pytest -q tests

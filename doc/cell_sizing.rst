@@ -99,57 +99,79 @@ transfer curves.
 Measured margins
 ----------------
 
-The sign-off benches force Q, then QB, of one cell instance through a
-resistor switched between 1 mohm and 1 Tohm, so that both curves of a
-mismatch sample come from the same draw. The figures below are nominal
-(no mismatch), schematic, at 1.62 V (``signoff sim`` with ``--at vdd=1.62
---samples 0``).
+The read and write benches force Q, then QB, of one cell through a resistor
+switched between 1 mohm and 1 Tohm, so that both curves of a mismatch sample
+come from the same draw. The hold bench places two cells on the array's own
+VDDA, forces Q of one and QB of the other with ramps that end at the present
+VDDA, and takes both curves from one transient, so a single operating point
+of the array serves the whole sample.
 
-.. list-table:: SNM at each corner, schematic, 1.62 V, nominal
+The figures below come from the 30-sample mismatch runs of
+``signoff run signoff/lubsr6.toml`` (schematic, 1.62 V, fixed seeds), as
+run by ``.ci/run`` on 2026-12-25. VWL is the word line that
+``lubsr6_wl_rail`` gives at the mid trim code, and VDDA is the retention
+level set by the header clamp at the start of the hold run. Both are the
+range over the 30 samples.
+
+.. list-table:: SNM at each corner, schematic, 1.62 V, 30 samples (mV)
    :header-rows: 1
 
    * - Corner
-     - rsnm (mV)
-     - vwl_v (V)
-     - wsnm (mV)
-     - hsnm (mV)
-     - vdda_v (V)
+     - rsnm mean
+     - rsnm sigma
+     - rsnm mean - 3 sigma
+     - VWL (V)
+     - wsnm mean - 3 sigma
+     - hsnm mean - 3 sigma
+     - VDDA (V)
    * - tt_27C_1v80
-     - 413.3
-     - 1.317
-     - 660.2
-     - 505.4
-     - 1.181
+     - 399.0
+     - 20.0
+     - 339.0
+     - 1.305 to 1.330
+     - 582.6
+     - 441.1
+     - 1.178 to 1.184
    * - ss_0C_1v62
-     - 462.7
-     - 1.293
-     - 641.1
-     - 426.8
-     - 1.087
+     - 449.0
+     - 19.1
+     - 391.6
+     - 1.284 to 1.304
+     - 567.4
+     - 382.0
+     - 1.085 to 1.090
    * - ff_70C_1v98
-     - 345.7
-     - 1.364
-     - 673.5
-     - 541.7
-     - 1.297
+     - 331.3
+     - 20.3
+     - 270.5
+     - 1.351 to 1.378
+     - 593.4
+     - 464.9
+     - 1.292 to 1.297
    * - sf_0C_1v62
-     - 331.9
-     - 1.361
-     - 713.4
-     - 463.9
-     - 1.055
+     - 322.4
+     - 13.9
+     - 280.7
+     - 1.350 to 1.371
+     - 631.6
+     - 436.8
+     - 1.052 to 1.057
    * - fs_70C_1v62
-     - 485.8
-     - 1.297
-     - 620.7
-     - 590.7
-     - 1.334
+     - 470.5
+     - 21.8
+     - 405.2
+     - 1.283 to 1.310
+     - 566.3
+     - 457.2
+     - 1.330 to 1.335
 
-A five-sample mismatch run at tt_27C_1v80 gave a read SNM sigma of 20.7 mV
-and a write SNM sigma of 7.5 mV, which leaves mean minus 3 sigma at 337 mV
-and 645 mV against limits of 90 mV and 100 mV. The 30-sample runs at every
-corner are made by the sign-off and were not run here.
+The limits are 90 mV (read), 100 mV (write) and 120 mV (hold). The read
+margin is lowest at ff_70C_1v98 and sf_0C_1v62, where the underdrive rail
+gives the highest word line. The hold figure is conservative, because
+the fight current of a forced node pulls VDDA down through the clamp by up
+to about 0.2 V during the sweep.
 
-The read current was checked at ss_0C_1v62 with the word line from the rail
-through a row driver. The cell pulls a 25 fF bitline down by 0.2 V in
-0.64 ns after the word line crosses 0.5 V, against roughly 2 ns allowed.
+In the same run the read bench gave a bitline split of 756 mV (ss_0C_1v62)
+to 1331 mV (sf_0C_1v62) when SAE rose, and at least 528 mV in every
+mismatch sample, so the replica column fires the sense amplifiers late
+rather than early.

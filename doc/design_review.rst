@@ -3,7 +3,9 @@ Design review
 
 Each finding below is a failing case worked through the plan before any
 design work, with its severity, the fix taken into the design and the run
-that covers it. A finding whose covering run does not exist yet says so.
+that covers it. The figures in the failing cases are estimates worked from
+the plan, not simulation results. A finding whose covering run does not
+exist yet says so.
 
 .. list-table::
    :header-rows: 1
@@ -23,9 +25,10 @@ that covers it. A finding whose covering run does not exist yet says so.
      - The diode legs of ``lubsr6_wl_rail`` are native devices
        (nfet_03v3_nvt). They sit in the substrate, so the body effect is
        still there, but the threshold with the source at VWL stays near
-       0.25 V. An nfet_01v8_lvt with its body on VWL (isolated p-well) had
-       no body effect but dropped about 0.5 V at the bleed current, which
-       is outside the 0.15 to 0.40 V window.
+       0.25 V. An nfet_01v8_lvt with its body on VWL (isolated p-well) has
+       no body effect, but in a simulation of the rail (schematic) it dropped
+       about 0.5 V at the bleed current, which is outside the 0.15 to
+       0.40 V window.
      - ``make wl_rail_sweep`` (four trim codes at tt, recorded in
        ``doc/results/wl_rail_trim_tt.csv``); ``rsnm`` prints ``vwl_v`` at
        every corner.

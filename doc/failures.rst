@@ -16,10 +16,11 @@ Operating point of the whole macro never finished
 
 Nodesets left cells metastable
    The benches first preset the stored words with ``.nodeset``. On the
-   second operating point of a run, and in the sleep state, ngspice settled
-   many cells at Q = QB (about 0.42 V at 1.8 V), which drew about 2.3 uA
-   through the clamp and pulled VDDA down to 1.03 V. The sleep bench now
-   holds the cells and VDDA with ``.ic`` for its operating point. The hold
+   second operating point of the first hold SNM bench, ngspice settled all
+   272 array cells at Q = QB (about 0.42 V), which drew about 2.3 uA
+   through the clamp and pulled VDDA down to 1.03 V. The first sleep bench
+   fell into the same metastable point from its nodesets. The sleep bench
+   now holds the cells and VDDA with ``.ic`` for its operating point. The hold
    SNM bench takes both butterfly curves from one transient with two cells
    under test, so one operating point serves the whole run.
 
@@ -50,14 +51,10 @@ Hold SNM bench lifted VDDA
 Circuits
 --------
 
-Delay gate leaked in sleep
-   A ``dlygate4sd3_1`` in the sequencer's timing chain leaked about 70 nA at
-   the slow corner and would have taken a large share of the retention
-   budget at the fast corner. It was replaced by ``clkdlybuf4s50_1``.
-
 Underdrive diode dropped too much
-   A low-threshold diode in ``lubsr6_wl_rail`` still dropped too much at the
-   cold corners, and VWL fell below the read window. The diode legs use the
+   A low-threshold diode (nfet_01v8_lvt with its body on VWL) in
+   ``lubsr6_wl_rail`` dropped about 0.5 V at the bleed current in a simulation of the
+   rail (schematic), which is outside the 0.15 to 0.40 V window. The diode legs use the
    native device, whose drop sits inside the 0.15 to 0.40 V window at every
    trim code.
 

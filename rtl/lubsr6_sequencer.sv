@@ -94,8 +94,7 @@ module lubsr6_sequencer (
   // Each step waits for the previous output, after its buffer, and a kit
   // delay cell, so the order holds at every load and corner. The word line
   // gets two delay cells because its row drivers and the bitcells must also
-  // settle before the drivers let go. clkdlybuf4s50_1 is used, not
-  // dlygate4sd3_1, which draws about 70 nA at ss_0C_1v62 in the kit models.
+  // settle before the drivers let go.
   (* keep *) sky130_fd_sc_hd__clkdlybuf4s50_1 wl_closed_delay_1 (.A(WLEN_N), .X(wl_closed_mid));
   (* keep *) sky130_fd_sc_hd__clkdlybuf4s50_1 wl_closed_delay_2 (.A(wl_closed_mid), .X(wl_closed_late));
   (* keep *) sky130_fd_sc_hd__clkdlybuf4s50_1 wden_delay      (.A(WDEN),   .X(wden_late));

@@ -3,6 +3,7 @@
 .subckt lubsr6_replica WLEN_N PRE_N RDONE VRAIL VDD VDDA VSS
 
 * replica word line from a copy of the row driver, always selected
+* RWL wire as a data word line (16 cell pitches of strapped poly)
 xrow VSS VSS WLEN_N rwl VRAIL VDD VSS lubsr6_row_driver
 cwire_rwl rwl VSS 10f
 
@@ -48,6 +49,7 @@ XMdum14 VSS rwl VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad='0.42*0.29
 XMdum15 VSS rwl VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad='0.42*0.29' as='0.42*0.29' pd='2*(0.42+0.29)' ps='2*(0.42+0.29)' nrd='0.29/0.42' nrs='0.29/0.42' sa=0 sb=0 sd=0 mult=1 m=1
 
 * RBL is precharged like a data bitline and loaded by an idle write driver and sense amp
+* RBL and RBLB wire as a data bitline (about 60 um of met1)
 xpre rbl rblb PRE_N VDD lubsr6_precharge
 xwd rbl rblb VDD VDD VSS VDD VSS lubsr6_write_driver
 xsa rbl rblb VSS rdout VDD VSS lubsr6_sense_amp
