@@ -89,10 +89,10 @@ in `signoff/`, then prints `signoff/pending`. The last line of `signoff run`
 is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 every failing item stands in `signoff/pending`, which CI prints.
 
-On a clean clone with an empty HOME, `.ci/run` took 1407 s (23.5 minutes) on
+On a clean clone with an empty HOME, `.ci/run` took 1437 s (24 minutes) on
 this machine's 8 cores on 2026-12-25, almost all of it in `signoff run`,
-which ran its benches for 1344 s. In that run each of the five function runs took 9 to 11 minutes,
-and they ran side by side.
+which ran its benches for 1432 s. In that run each of the five function runs
+took 9 to 10 minutes, and they ran side by side.
 
 | Target | What it does |
 |---|---|
