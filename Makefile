@@ -1,10 +1,13 @@
 # lubsr6 build, run and test
 #
 #   make          netlists of the leaf schematics, the sequencer synthesised to
-#                 kit cells, its SPICE netlist, the generated netlists and benches
+#                 kit cells, its SPICE netlist, the generated netlists and benches,
+#                 the column slice's GDS
+#   make layout   the column slice's GDS and its picture
 #   make run      the main job: the whole macro at the typical corner
 #   make test     logic tests, pytest, signoff run on each configuration, pending list
 #   make gamma    the cell's Gamma sweep (CSV and PNG)
+#   make crossings  each block's shortest bench at the corner crossings (CSV)
 
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
@@ -27,9 +30,10 @@ IVERILOG_KIT := $(IVERILOG) -DFUNCTIONAL -DUNIT_DELAY=\#1 \
 GENERATED_SPICE := spice/lubsr6_column.spice spice/lubsr6_decoder.spice
 GENERATED_BENCHES := benches/function.sp benches/read.sp benches/sleep.sp
 
-.PHONY: all netlists sequencer run test logic pytest signoff gamma wl_rail_sweep clean
+.PHONY: all netlists sequencer run test logic pytest signoff gamma wl_rail_sweep crossings clean
 
-all: netlists sequencer $(GENERATED_SPICE) $(GENERATED_BENCHES)
+all: netlists sequencer $(GENERATED_SPICE) $(GENERATED_BENCHES) build/netlist/lubsr6_column_full.spice \
+  build/gds/lubsr6_column.gds
 
 netlists: $(NETLISTS)
 
@@ -51,6 +55,11 @@ build/synth/lubsr6_sequencer.v: rtl/lubsr6_sequencer.sv synth/lubsr6_sequencer.t
 build/netlist/lubsr6_sequencer.spice: build/synth/lubsr6_sequencer.v tools/yosys_to_spice.py
 	@mkdir -p build/netlist
 	$(PYTHON) tools/yosys_to_spice.py $< $@ --top lubsr6_sequencer --ports "$(SEQUENCER_PORTS)"
+
+# column slice with its leaf cells, the schematic that the layout is matched to
+COLUMN_LEAVES := bitcell precharge write_driver sense_amp
+build/netlist/lubsr6_column_full.spice: spice/lubsr6_column.spice $(foreach leaf,$(COLUMN_LEAVES),build/netlist/lubsr6_$(leaf).spice)
+	cat $^ > $@
 
 # regular netlists typed by a script, committed beside it
 $(GENERATED_SPICE) &: spice/gen_levels.py
@@ -97,6 +106,29 @@ gamma: netlists
 
 wl_rail_sweep: netlists
 	$(PYTHON) tools/wl_rail_sweep.py
+
+# corner crossings outside CI, one run of each block's shortest bench
+crossings: all
+	$(PYTHON) tools/crossings.py
+
+# column slice layout: leaf cells and the slice in GDS, and its picture
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= $(PYTHON)
+LAYOUT_LEAVES := build/gds/lubsr6_bitcell.gds build/gds/lubsr6_precharge.gds build/gds/lubsr6_write_driver.gds
+
+.PHONY: layout
+layout: build/gds/lubsr6_column.gds doc/plots/lubsr6_column.png
+
+$(LAYOUT_LEAVES) &: $(wildcard layout/*.tcl)
+	$(MAGIC) layout/lubsr6_leaves.tcl < /dev/null
+
+build/gds/lubsr6_column.gds: $(wildcard layout/*.tcl) | $(LAYOUT_LEAVES)
+	$(MAGIC) layout/lubsr6_column.tcl < /dev/null
+	@test -s $@
+
+doc/plots/lubsr6_column.png: build/gds/lubsr6_column.gds layout/lubsr6_plot.py
+	@mkdir -p doc/plots
+	$(PYTHON_EXE) layout/lubsr6_plot.py $< $@
 
 clean:
 	rm -rf build

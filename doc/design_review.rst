@@ -105,3 +105,106 @@ exist yet says so.
        (nibbles A, ~A, A, ~A with A the row number) and reads all 16
        addresses against it.
      - ``sleep`` (``sleep_errors``).
+
+Review of the first landing
+---------------------------
+
+The netlists, benches and waveforms of the first landing were read, and
+the mends below were made before the column slice was drawn. Figures are
+from the schematic unless they name the extracted slice, and each names
+the run that made it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10
+     - At ss_0C_1v62 SAE fired with 0.86 V of bitline split (756 to
+       1331 mV over the corners), and the 5/1 um input pair kicked both
+       bitlines down by about 0.65 V while the word line was still high.
+       The columns drew 81 uA over a read cycle at tt, 1.8 V.
+     - medium
+     - The input offset was measured on the sense amplifier alone
+       (``sa_offset``, 30 samples): 11.3 mV sigma for the old pair. PMOS
+       isolation switches (0.42/0.15) now cut the bitlines from the pair
+       as SAE rises, the pair fires from a delayed SAE, and the pair is
+       3/0.5 um, drawn common-centroid, at about 7 mV sigma. A restore
+       PMOS, driven after the set and reset inverters, pulls the high
+       input back to VDD once the latch has decided, so the switches do
+       not drag the bitline down when they close again. The replica has 16
+       active cells on a word line loaded like a data row, and the
+       detector is one stage. The split at SAE is now 464 to 811 mV over
+       the corners, well under the old figure but not near the plan's
+       0.2 V: the delay from RDONE through the sequencer's gates to SAE,
+       times the bitline slew of 1.5 to 2.5 V/ns, sets that floor. The
+       word line closes 0.21 to 0.37 ns after SAE rises, which the
+       isolation switches make harmless to the bitlines.
+     - ``sa_offset_sigma`` (at most 12 mV), ``sae_split`` and
+       ``sae_split_mismatch`` (at least 72 mV, six times that sigma) and
+       ``bitline_kick`` (at most 100 mV) in ``signoff/lubsr6.toml``.
+   * - R11
+     - ``sleep`` started VDDA at 1.0 V, so most of the 159.5 nA at
+       ff_70C_1v98 was charge into VDDA. The word-line rail drew 58.8 nA.
+     - medium
+     - ``sleep`` holds only each cell's low node with ``.ic`` and lets the
+       operating point set VDDA, prints ``vdda_drift_mv`` and prints
+       ``i_retention_na`` only while the drift is under 1 mV. The rail's
+       58.8 nA came from the two off pull-ups of the read-switch NAND
+       against its low output, not from the row drivers. BLEED_EN now
+       opens both VRAIL switches in sleep and VRAIL floats, and the rail
+       draws 0.06 nA. The retention current by block is in the README.
+     - ``sleep`` at every corner (``i_retention``, ``t_wake``,
+       ``sleep_errors``).
+   * - R12
+     - No bench entered sleep with words in the array.
+     - medium
+     - ``function`` sleeps for 250 ns after its first write pass (CLK
+       stopped for 212 ns), wakes and reads that pass back.
+     - ``function`` at every corner.
+   * - R13
+     - ``function`` printed a false access time of about 52 ns from reads
+       whose DOUT did not change.
+     - low
+     - ``function`` times only the DOUT bits that toggle.
+     - ``function`` log.
+   * - R14
+     - CI was near its memory and, on a 2-core machine, its time limit.
+     - medium
+     - See the README for the run time and core-minutes of the final CI
+       run. The preset-cell start of ``read`` was tried and was slower
+       (103 s against 65 s of CPU), so ``read`` still writes its two words.
+     - ``.ci/run`` on a clean clone.
+   * - R15
+     - A plain StrongARM cannot have both a small kick and a small offset.
+     - medium
+     - Isolation switches between the bitlines and the pair, as in R10.
+     - As R10.
+   * - R16
+     - Starting ``sleep`` a little below the settled VDDA gives the same
+       drift, because the clamp recovers logarithmically.
+     - medium
+     - Only the low nodes are held, as in R11. The drift is under
+       0.001 mV at every corner.
+     - ``sleep`` prints ``vdda_drift_mv``.
+   * - R17
+     - A bench could not tell a sleep that never happened, or rails not
+       restored.
+     - medium
+     - ``function`` and ``sleep`` count an error unless READY is low, HDR_N
+       high and both VRAIL switch gates high during sleep, and unless VRAIL
+       and VWL are within 20 mV of their awake levels at the first word
+       line after wake. With the first landing's rail the check counts one
+       error (read switch gate low in sleep).
+     - ``function`` and ``sleep`` at every corner.
+   * - R18
+     - Pulling VRAIL to VSS in sleep would move the leak into the VRAIL
+       switches.
+     - low
+     - VRAIL floats. It drifts to within a millivolt of VDD, so the open
+       switches see almost no drain voltage and keep W 8, L 0.15.
+     - Retention by block at ff_70C_1v98 in the README.

@@ -19,7 +19,6 @@ STROBE = 0.5e-9           # DOUT is sampled this long before the next rise
 TIME_STEP = 1e-9          # also the largest step ngspice takes
 
 LEVELS = [
-    "spice/lubsr6_column.spice",
     "spice/lubsr6_decoder.spice",
     "spice/lubsr6_replica.spice",
     "spice/lubsr6.spice",
@@ -211,9 +210,79 @@ def control_head(stop, probes=()):
     ]
 
 
+SLEEP_PROBES = ["xmacro.vdda", "xmacro.hdr_n", "xmacro.vrail", "xmacro.xrail.vwl",
+                "xmacro.xrail.gread", "xmacro.xrail.gwrite"]
+
+
+def gated_clock(bench, cycles, stopped=()):
+    """Clock pulses at the cycles' rising edges, held low through the stopped ones."""
+    points = ["0 0"]
+    for index in range(cycles):
+        if index in stopped:
+            continue
+        rise = bench.edge(index)
+        points.append(f"{ns(rise)} 0 {ns(rise + EDGE)} {{vdd}}")
+        points.append(f"{ns(rise + PERIOD / 2)} {{vdd}} {ns(rise + PERIOD / 2 + EDGE)} 0")
+    return "pwl(" + " ".join(points) + ")"
+
+
+def low_node_states(words, dout_word):
+    """Hold the low node of every cell and DOUT latch at 0 V; the operating point sets the rest."""
+    lines = []
+    for row, word in enumerate(words):
+        nodes = [f"v(xmacro.xcol{bit}.{'qb' if (word >> bit) & 1 else 'q'}{row})=0" for bit in range(BITS)]
+        lines.append(".ic " + " ".join(nodes))
+    nodes = [f"v(xmacro.xcol{bit}.xsa.{'q_n' if (dout_word >> bit) & 1 else 'q'})=0" for bit in range(BITS)]
+    lines.append(".ic " + " ".join(nodes))
+    return lines
+
+
+def toggle_timing(bench, first_dout):
+    """Time only the DOUT bits that change on each read."""
+    out = []
+    previous = first_dout
+    for number, (cycle, _, word) in enumerate(bench.reads):
+        rise = bench.edge(cycle)
+        for bit in range(BITS):
+            if not ((word ^ previous) >> bit) & 1:
+                continue
+            name = f"d{number}_{bit}"
+            out.append(f"meas tran {name} when v(dout{bit})=v(mid) td={ns(rise)}")
+            out.append(f"if {name} - tclk_{number} > t_access")
+            out.append(f"  let t_access = {name} - tclk_{number}")
+            out.append("end")
+        previous = word
+    return out
+
+
+def sleep_checks(asleep_from, asleep_to, first_word_line, awake_at):
+    """Count an error for a sleep state not reached and for a rail not restored after wake."""
+    window = f"from={ns(asleep_from)} to={ns(asleep_to)}"
+    out = ["* sleep state: READY low, header off, both VRAIL switch gates high"]
+    out.append(f"meas tran ready_top max v(ready) {window}")
+    out.append("if ready_top > vmid")
+    out.append("  let errors = errors + 1")
+    out.append("end")
+    for name, node in (("header_gate", "xmacro.hdr_n"), ("read_gate", "xmacro.xrail.gread"),
+                       ("write_gate", "xmacro.xrail.gwrite")):
+        out.append(f"meas tran {name} min v({node}) {window}")
+        out.append(f"if {name} < vmid")
+        out.append("  let errors = errors + 1")
+        out.append("end")
+    out.append("* VRAIL and VWL at the first word line after wake, against their awake levels")
+    for name, node in (("vrail", "xmacro.vrail"), ("vwl", "xmacro.xrail.vwl")):
+        out.append(f"meas tran {name}_wake find v({node}) at={ns(first_word_line)}")
+        out.append(f"meas tran {name}_awake find v({node}) at={ns(awake_at)}")
+        out.append(f"let {name}_wake_mv = ({name}_wake - {name}_awake) * 1000")
+        out.append(f"if abs({name}_wake_mv) > 20")
+        out.append("  let errors = errors + 1")
+        out.append("end")
+    return out
+
+
 def function_bench():
     bench = Bench("lubsr6 function testbench", first_edge=10e-9)
-    cycles = []
+
     # wake from reset, then pass 1: checkerboard, DIN moved at the falling edge
     cycle = 5
     for cycle_index in range(cycle):
@@ -221,13 +290,23 @@ def function_bench():
     for address in range(WORDS):
         bench.drive(cycle, 1, 1, address, checkerboard(address), early_data=True)
         cycle += 1
-    first_read = cycle
-    # pass 2: read it back
+
+    # sleep at the next edge with no access, clock stopped, wake just after an edge
+    sleep_request = bench.edge(cycle - 1) + INPUT_DELAY
+    asleep = cycle
+    wake_edge = asleep + 9
+    for cycle_index in range(asleep, wake_edge + 5):
+        bench.drive(cycle_index, 0)
+    wake_request = bench.edge(wake_edge) + INPUT_DELAY
+    cycle = wake_edge + 5
+
+    # pass 2: read pass 1 back
     for address in range(WORDS):
         bench.drive(cycle, 1, 0, address)
         bench.expect(cycle, checkerboard(address))
         cycle += 1
     alternating_start = cycle
+
     # pass 3: write each inverse and read it back at once
     for address in range(WORDS):
         inverse = checkerboard(address) ^ 0xFFFF
@@ -241,22 +320,31 @@ def function_bench():
     bench.stimulus.set("reset_n", 0.0, 0)
     bench.stimulus.set("reset_n", 3e-9, 1)
     bench.stimulus.set("sleep", 0.0, 0)
-    del first_read
+    bench.stimulus.set("sleep", sleep_request, 1)
+    bench.stimulus.set("sleep", wake_request, 0)
 
-    clock = f"pulse(0 {{vdd}} {ns(bench.first_edge)} {ns(EDGE)} {ns(EDGE)} {ns(PERIOD / 2 - EDGE)} {ns(PERIOD)})"
+    first_dout = checkerboard(0) ^ 0xFFFF
+    clock = gated_clock(bench, cycle + 1, stopped=range(asleep + 1, wake_edge))
     out = header(bench) + drivers(bench, clock)
     out.append("* DOUT starts opposite to the first read")
-    out += dout_states(checkerboard(0) ^ 0xFFFF, "ic")
+    out += dout_states(first_dout, "ic")
     out.append("")
-    out += control_head(stop)
-    out += read_checks(bench, timed=set(range(len(bench.reads))))
+    out += control_head(stop, SLEEP_PROBES)
+    out += read_checks(bench, timed=set())
+    out += toggle_timing(bench, first_dout)
+    out += sleep_checks(bench.edge(asleep) + 5e-9, bench.edge(wake_edge),
+                        bench.edge(bench.reads[0][0]), stop - STROBE)
     out.append(f"meas tran iavg avg i(vdd) from={ns(bench.edge(alternating_start))} "
                f"to={ns(bench.edge(alternating_stop))}")
     out.append("let idd_ua = -iavg * 1e6")
     out.append("let t_access_ns = t_access * 1e9")
     out.append('echo "errors = $&errors"')
     out.append('echo "idd_ua = $&idd_ua"')
-    out.append('echo "t_access_ns = $&t_access_ns"')
+    out.append('echo "vrail_wake_mv = $&vrail_wake_mv"')
+    out.append('echo "vwl_wake_mv = $&vwl_wake_mv"')
+    out.append("if t_access > 0")
+    out.append('  echo "t_access_ns = $&t_access_ns"')
+    out.append("end")
     out += [".endc", ".end"]
     return out
 
@@ -264,47 +352,88 @@ def function_bench():
 def read_bench():
     bench = Bench("lubsr6 read testbench", first_edge=10e-9)
     far, near = WORDS - 1, 0
-    for cycle_index in range(5):
+    words = [checkerboard(address) for address in range(WORDS)]
+
+    # Wake from reset, write the far and the near row, then read them back.
+    # Writing two words costs less than presetting 256 cells with .ic, whose
+    # operating point took longer than the whole write-and-read run.
+    for cycle_index in range(4):
         bench.drive(cycle_index, 0)
-    bench.drive(5, 1, 1, far, checkerboard(far))
-    bench.drive(6, 1, 1, near, checkerboard(near))
-    bench.drive(7, 1, 0, far)
-    bench.expect(7, checkerboard(far))
-    bench.drive(8, 1, 0, near)
-    bench.expect(8, checkerboard(near))
-    bench.drive(9, 0)
-    stop = bench.edge(10)
+    bench.drive(4, 1, 1, far, words[far])
+    bench.drive(5, 1, 1, near, words[near])
+    bench.drive(6, 1, 0, far)
+    bench.expect(6, words[far])
+    bench.drive(7, 1, 0, near)
+    bench.expect(7, words[near])
+    bench.drive(8, 0)
+    stop = bench.edge(8)
     bench.stimulus.set("reset_n", 0.0, 0)
     bench.stimulus.set("reset_n", 3e-9, 1)
     bench.stimulus.set("sleep", 0.0, 0)
 
     clock = f"pulse(0 {{vdd}} {ns(bench.first_edge)} {ns(EDGE)} {ns(EDGE)} {ns(PERIOD / 2 - EDGE)} {ns(PERIOD)})"
     out = header(bench) + drivers(bench, clock)
-    out.append("* DOUT starts opposite to the first read")
-    out += dout_states(checkerboard(far) ^ 0xFFFF, "ic")
+    out.append("* DOUT starts opposite to the first read, and every bit toggles on both reads")
+    out += dout_states(words[far] ^ 0xFFFF, "ic")
     out.append("")
-    probes = ["xmacro.sae"]
-    for column in (0, BITS - 1):
+    probes = ["xmacro.sae", "xmacro.pre_n", "xmacro.vrail", f"xmacro.wl{far}", f"xmacro.wl{near}"]
+    for column in range(BITS):
         probes += [f"xmacro.xcol{column}.bl", f"xmacro.xcol{column}.blb"]
     out += control_head(stop, probes)
     out += read_checks(bench, timed={0, 1})
-    # bitline split when the sense amplifiers fire, smallest over both reads
+
+    # split at SAE, smallest; kick on the high bitline up to precharge, largest
     out.append("let dv_sae = 10")
-    for number, (cycle, _, _) in enumerate(bench.reads):
-        out.append(f"meas tran tsae_{number} when v(xmacro.sae)=v(mid) rise=1 td={ns(bench.edge(cycle))}")
-        for column in (0, BITS - 1):
-            name = f"split{number}_{column}"
-            out.append(f"meas tran {name}_bl find v(xmacro.xcol{column}.bl) at=tsae_{number}")
-            out.append(f"meas tran {name}_blb find v(xmacro.xcol{column}.blb) at=tsae_{number}")
-            out.append(f"let {name} = {name}_bl - {name}_blb")
-            out.append(f"if abs({name}) < dv_sae")
-            out.append(f"  let dv_sae = abs({name})")
-            out.append("end")
+    out.append("let kick = 0")
+    out.append("let wl_lag = -1")
+    out.append("let found = 1")
+    for number, (cycle, address, _) in enumerate(bench.reads):
+        rise = bench.edge(cycle)
+        out.append(f"* read {number}: SAE, precharge and the word line closing")
+        for name in ("tsae", "tpre", "twl", "vrail"):
+            out.append(f"let {name}_{number} = -1")
+        out.append(f"meas tran tsae_{number} when v(xmacro.sae)=v(mid) rise=1 td={ns(rise)}")
+        out.append(f"meas tran tpre_{number} when v(xmacro.pre_n)=v(mid) fall=1 td={ns(rise)}")
+        out.append(f"meas tran vrail_{number} find v(xmacro.vrail) at={ns(rise)}")
+        out.append(f"let half_{number} = vrail_{number} / 2")
+        out.append(f"meas tran twl_{number} when v(xmacro.wl{address})=$&half_{number} fall=1 td={ns(rise)}")
+        out.append(f"if tsae_{number} < 0 | tpre_{number} < tsae_{number} | twl_{number} < 0")
+        out.append("  let found = 0")
+        out.append("else")
+        out.append(f"  if twl_{number} - tsae_{number} > wl_lag")
+        out.append(f"    let wl_lag = twl_{number} - tsae_{number}")
+        out.append("  end")
+        for column in range(BITS):
+            name = f"c{number}_{column}"
+            bl, blb = f"v(xmacro.xcol{column}.bl)", f"v(xmacro.xcol{column}.blb)"
+            out.append(f"  meas tran {name}_bl find {bl} at=tsae_{number}")
+            out.append(f"  meas tran {name}_blb find {blb} at=tsae_{number}")
+            out.append(f"  meas tran {name}_blmin min {bl} from=tsae_{number} to=tpre_{number}")
+            out.append(f"  meas tran {name}_blbmin min {blb} from=tsae_{number} to=tpre_{number}")
+            out.append(f"  let {name}_split = abs({name}_bl - {name}_blb)")
+            out.append(f"  if {name}_split < dv_sae")
+            out.append(f"    let dv_sae = {name}_split")
+            out.append("  end")
+            out.append(f"  if {name}_bl > {name}_blb")
+            out.append(f"    let {name}_kick = {name}_bl - {name}_blmin")
+            out.append("  else")
+            out.append(f"    let {name}_kick = {name}_blb - {name}_blbmin")
+            out.append("  end")
+            out.append(f"  if {name}_kick > kick")
+            out.append(f"    let kick = {name}_kick")
+            out.append("  end")
+        out.append("end")
     out.append("let dv_sae_mv = dv_sae * 1000")
+    out.append("let kick_mv = kick * 1000")
+    out.append("let wl_lag_ns = wl_lag * 1e9")
     out.append("let t_access_ns = t_access * 1e9")
     out.append('echo "errors = $&errors"')
     out.append('echo "t_access_ns = $&t_access_ns"')
-    out.append('echo "dv_sae_mv = $&dv_sae_mv"')
+    out.append("if found = 1")
+    out.append('  echo "dv_sae_mv = $&dv_sae_mv"')
+    out.append('  echo "kick_mv = $&kick_mv"')
+    out.append('  echo "wl_lag_ns = $&wl_lag_ns"')
+    out.append("end")
     out += [".endc", ".end"]
     return out
 
@@ -329,38 +458,32 @@ def sleep_bench():
     bench.stimulus.set("sleep", wake_request, 0)
 
     # clock stopped low in sleep, started again before the wake request
-    points = ["0 0"]
-    for index in range(cycle + 2):
-        rise = bench.edge(index)
-        points.append(f"{ns(rise)} 0 {ns(rise + EDGE)} {{vdd}}")
-        points.append(f"{ns(rise + PERIOD / 2)} {{vdd}} {ns(rise + PERIOD / 2 + EDGE)} 0")
-    clock = "pwl(" + " ".join(points) + ")"
+    clock = gated_clock(bench, cycle + 2)
     out = header(bench) + drivers(bench, clock)
-    out.append("* Sleep state: every row holds its own word. The cells start from .ic,")
-    out.append("* because a .nodeset start let the operating point fall into the cells'")
-    out.append("* metastable point. VDDA starts below its clamp level at every corner and")
-    out.append("* is still rising slowly at the end of the sleep, because the clamp")
-    out.append("* carries only nanoamperes near that level.")
-    out.append(".ic v(xmacro.vdda)=1.0")
-    out += cell_states(words, "ic")
-    out += dout_states(words[0] ^ 0xFFFF, "ic")
+    out.append("* Settled sleep state: every row holds its own word. Only the low node of")
+    out.append("* each cell and DOUT latch is held by .ic, so the operating point sets VDDA")
+    out.append("* and the high nodes at the retention level of the corner. Forcing a high")
+    out.append("* node instead pulls VDDA away from that level when the .ic lets go.")
+    out += low_node_states(words, words[0] ^ 0xFFFF)
     out.append("")
-    out += control_head(stop, ["xmacro.vdda"])
+    out += control_head(stop, SLEEP_PROBES)
     out.append(f"meas tran iavg avg i(vdd) from={ns(sleep_stop / 2)} to={ns(sleep_stop)}")
     out.append(f"meas tran vdda_start find v(xmacro.vdda) at={ns(sleep_stop / 2)}")
     out.append(f"meas tran vdda_v find v(xmacro.vdda) at={ns(sleep_stop)}")
-    out.append("let rise_mv = (vdda_v - vdda_start) * 1000")
+    out.append("let vdda_drift_mv = (vdda_v - vdda_start) * 1000")
     out.append(f"meas tran twake when v(sleep)=v(mid) fall=1 td={ns(sleep_stop)}")
     out += read_checks(bench, timed={0})
+    out += sleep_checks(30e-9, sleep_stop, bench.edge(bench.reads[0][0]), stop - STROBE)
     out.append("let i_retention_na = -iavg * 1e9")
     out.append("let t_wake_ns = (tclk_0 + t_access - twake) * 1e9")
     out.append('echo "errors = $&errors"')
     out.append('echo "vdda_v = $&vdda_v"')
-    out.append('echo "vdda_rise_mv = $&rise_mv"')
-    out.append("* Print the retention current only while VDDA rises. Below its settled")
-    out.append("* level the clamp carries more than in the settled state, so the figure")
-    out.append("* is an upper bound; a falling VDDA would understate it.")
-    out.append("if rise_mv > 0")
+    out.append('echo "vdda_drift_mv = $&vdda_drift_mv"')
+    out.append('echo "vrail_wake_mv = $&vrail_wake_mv"')
+    out.append('echo "vwl_wake_mv = $&vwl_wake_mv"')
+    out.append("* Print the retention current only from a settled VDDA. A drifting VDDA")
+    out.append("* adds the charge of the array supply to the figure.")
+    out.append("if abs(vdda_drift_mv) < 1")
     out.append('  echo "i_retention_na = $&i_retention_na"')
     out.append("end")
     out.append("if errors = 0")
