@@ -114,7 +114,8 @@ crossings: all
 # column slice layout: leaf cells and the slice in GDS, and its picture
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= $(PYTHON)
-LAYOUT_LEAVES := build/gds/lubsr6_bitcell.gds build/gds/lubsr6_precharge.gds build/gds/lubsr6_write_driver.gds
+LAYOUT_LEAVES := build/gds/lubsr6_bitcell.gds build/gds/lubsr6_precharge.gds build/gds/lubsr6_write_driver.gds \
+  build/gds/lubsr6_sense_amp.gds
 
 .PHONY: layout
 layout: build/gds/lubsr6_column.gds doc/plots/lubsr6_column.png

@@ -25,6 +25,10 @@ LEVELS = [
     "build/netlist/lubsr6_sequencer.spice",
 ]
 
+# The columns are the extracted slice, a flat netlist in which the sense
+# amplifier's latch nodes xsa/q and xsa/q_n are named xsa_q and xsa_q_n.
+LATCH = "xsa_q"
+
 
 def checkerboard(address):
     return 0x5555 if address % 2 == 0 else 0xAAAA
@@ -156,8 +160,8 @@ def dout_states(word, kind):
     lines = []
     for bit in range(BITS):
         value = (word >> bit) & 1
-        lines.append(f".{kind} v(xmacro.xcol{bit}.xsa.q)={'1.0' if value else '0'}"
-                     f" v(xmacro.xcol{bit}.xsa.q_n)={'0' if value else '1.0'}")
+        lines.append(f".{kind} v(xmacro.xcol{bit}.{LATCH})={'1.0' if value else '0'}"
+                     f" v(xmacro.xcol{bit}.{LATCH}_n)={'0' if value else '1.0'}")
     return lines
 
 
@@ -232,7 +236,7 @@ def low_node_states(words, dout_word):
     for row, word in enumerate(words):
         nodes = [f"v(xmacro.xcol{bit}.{'qb' if (word >> bit) & 1 else 'q'}{row})=0" for bit in range(BITS)]
         lines.append(".ic " + " ".join(nodes))
-    nodes = [f"v(xmacro.xcol{bit}.xsa.{'q_n' if (dout_word >> bit) & 1 else 'q'})=0" for bit in range(BITS)]
+    nodes = [f"v(xmacro.xcol{bit}.{LATCH}{'_n' if (dout_word >> bit) & 1 else ''})=0" for bit in range(BITS)]
     lines.append(".ic " + " ".join(nodes))
     return lines
 
