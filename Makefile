@@ -58,8 +58,10 @@ build/netlist/lubsr6_sequencer.spice: build/synth/lubsr6_sequencer.v tools/yosys
 
 # column slice with its leaf cells, the schematic that the layout is matched to
 COLUMN_LEAVES := bitcell precharge write_driver sense_amp
+# without the estimated wire loads, which the layout replaces
 build/netlist/lubsr6_column_full.spice: spice/lubsr6_column.spice $(foreach leaf,$(COLUMN_LEAVES),build/netlist/lubsr6_$(leaf).spice)
-	cat $^ > $@
+	grep -v '^cwire' $< > $@
+	cat $(filter-out $<,$^) >> $@
 
 # regular netlists typed by a script, committed beside it
 $(GENERATED_SPICE) &: spice/gen_levels.py

@@ -88,7 +88,7 @@ if decided > supply / 2
 end
 
 * Bisect the split at which the decision flips
-while step < 12
+while step < 8
   let split = (low + high) / 2
   let level_bl = common + split / 2
   let level_blb = common - split / 2

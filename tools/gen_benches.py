@@ -19,15 +19,16 @@ STROBE = 0.5e-9           # DOUT is sampled this long before the next rise
 TIME_STEP = 1e-9          # also the largest step ngspice takes
 
 LEVELS = [
+    "spice/lubsr6_column.spice",
     "spice/lubsr6_decoder.spice",
     "spice/lubsr6_replica.spice",
     "spice/lubsr6.spice",
     "build/netlist/lubsr6_sequencer.spice",
 ]
 
-# The columns are the extracted slice, a flat netlist in which the sense
-# amplifier's latch nodes xsa/q and xsa/q_n are named xsa_q and xsa_q_n.
-LATCH = "xsa_q"
+# Latch node of each column's sense amplifier. In an extracted slice, a flat
+# netlist, the same node is named xsa_q.
+LATCH = "xsa.q"
 
 
 def checkerboard(address):
