@@ -130,23 +130,39 @@ the run that made it.
        The columns drew 81 uA over a read cycle at tt, 1.8 V.
      - medium
      - The input offset was measured on the sense amplifier alone
-       (``sa_offset``, 30 samples): 11.3 mV sigma for the old pair. PMOS
-       isolation switches (0.42/0.15) now cut the bitlines from the pair
-       as SAE rises, the pair fires from a delayed SAE, and the pair is
-       3/0.5 um, drawn common-centroid, at about 7 mV sigma. A restore
+       (``sa_offset``, 30 samples at tt): 11.3 mV sigma for the old pair.
+       PMOS isolation switches (0.42/0.15) now cut the bitlines from the
+       pair as SAE rises, the pair fires from a delayed SAE, and the pair
+       is 3/0.5 um, drawn common-centroid, at 6.97 mV sigma. A restore
        PMOS, driven after the set and reset inverters, pulls the high
-       input back to VDD once the latch has decided, so the switches do
-       not drag the bitline down when they close again. The replica has 16
-       active cells on a word line loaded like a data row, and the
-       detector is one stage. The split at SAE is now 464 to 811 mV over
-       the corners, well under the old figure but not near the plan's
-       0.2 V: the delay from RDONE through the sequencer's gates to SAE,
-       times the bitline slew of 1.5 to 2.5 V/ns, sets that floor. The
-       word line closes 0.21 to 0.37 ns after SAE rises, which the
-       isolation switches make harmless to the bitlines.
+       input back to VDD once the latch has decided, so that the switches
+       do not drag the bitline down when they close again. The replica
+       has 16 active cells and the detector is one stage. On the
+       schematic the split at SAE is 464 to 811 mV over the corners and
+       the kick 49 to 62 mV. The split is well under the old figure but
+       not near the plan's 0.2 V, because the delay from RDONE through
+       the sequencer's gates to SAE, times a bitline slew of 1.5 to
+       2.5 V/ns, sets its floor. The word line closes 0.21 to 0.37 ns
+       after SAE rises, while the switches already hold the bitlines off
+       the pair.
      - ``sa_offset_sigma`` (at most 12 mV), ``sae_split`` and
        ``sae_split_mismatch`` (at least 72 mV, six times that sigma) and
        ``bitline_kick`` (at most 100 mV) in ``signoff/lubsr6.toml``.
+   * - R10a
+     - With the extracted slice, the replica word line, driven by one
+       inverter from WLEN_N, ran ahead of the data word line, whose
+       extracted wire is 22.4 fF against the 10 fF estimate. At
+       ss_0C_1v62 SAE fired with 3 to 4 mV of split and reads failed.
+     - high
+     - The replica word line is driven by a row-driver copy and loaded
+       with the extracted word-line wire. In the extracted run of commit
+       91ab308 the split at SAE was 435 mV at ss_0C_1v62 and at least
+       125 mV in every mismatch sample. The macro runs now use the
+       schematic column again (see R14a), with the inverter and the
+       estimated loads, which is the state that the schematic figures
+       come from.
+     - ``read`` with the extracted slice, recorded in the README; open in
+       ``signoff/pending`` (``slice_in_macro``).
    * - R11
      - ``sleep`` started VDDA at 1.0 V, so most of the 159.5 nA at
        ff_70C_1v98 was charge into VDDA. The word-line rail drew 58.8 nA.
@@ -175,10 +191,23 @@ the run that made it.
    * - R14
      - CI was near its memory and, on a 2-core machine, its time limit.
      - medium
-     - See the README for the run time and core-minutes of the final CI
-       run. The preset-cell start of ``read`` was tried and was slower
-       (103 s against 65 s of CPU), so ``read`` still writes its two words.
-     - ``.ci/run`` on a clean clone.
+     - The last clean-clone CI run took 1364 s and 171.2 core-minutes
+       (README). With the extracted slice in every macro bench it took
+       198.7 core-minutes, over the 180 allowed.
+       The preset-cell start of ``read`` was tried and was slower (103 s
+       against 65 s of CPU), so ``read`` still writes its two words, and
+       ``sa_offset`` bisects in 8 steps instead of 12. With the extracted
+       slice a macro run holds 2.68 GB, so eight side by side hold 21.5 GB.
+     - ``.ci/run`` on a clean clone; open for the put-back of the slice.
+   * - R14a
+     - With the extracted slice put back, ``idd`` rose from 122.9 uA to
+       163.3 uA at tt_27C_1v80 (limit 150).
+     - high
+     - None yet. The extraction adds about 45 fF of switched wire
+       capacitance to each column, about half of it inside the sense
+       amplifier. The macro runs use the schematic column until the
+       sense amplifier's wiring and the read energy are cut.
+     - ``signoff/pending`` (``slice_in_macro``).
    * - R15
      - A plain StrongARM cannot have both a small kick and a small offset.
      - medium

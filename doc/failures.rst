@@ -74,6 +74,20 @@ Parallel runs of one bench emptied each other's folders
    ``build/signoff/NAME.sim.BENCH`` and each empties it at its start. Runs
    side by side now get their own ``--out`` folder.
 
+Vectors of the offset bench were lost between analyses
+   The offset bench made its vectors after the first ``op``, and the next
+   ``tran`` dropped them with that plot, so the bisection read an invalid
+   expression. Every vector is now made before the first analysis and only
+   updated later. A variable name with a dot (``$trial.decision``) was
+   also read as part of the name, so the measured decision is copied into
+   a plain vector.
+
+Presetting every cell made ``read`` slower
+   A ``read`` that started awake from 256 preset cells took 103 s of CPU
+   against 65 s for the deck that writes its two words, with 40% fewer
+   time points, and 87 s with only the low nodes preset. ``read`` keeps its
+   two writes.
+
 Circuits
 --------
 
@@ -97,6 +111,53 @@ VRAIL held up in sleep by its own switch driver
    29.4 nA each. BLEED_EN is now a third input of both switch NANDs, so in
    sleep both switch gates go high and VRAIL floats between the open
    switches and the row drivers. The rail then draws 0.06 nA.
+
+Isolation alone left a large kick
+   With PMOS isolation switches in front of the input pair, the inputs sat
+   at 0.5 to 0.8 V after the latch decided. When SAE fell, about 0.4 ns
+   before precharge returned, the switches reconnected them and dragged the
+   high bitline down by 316 to 337 mV. A restore PMOS now pulls the high
+   input back to VDD once the latch has decided, and the kick is 49 to
+   62 mV.
+
+The restore PMOS raised the offset
+   Gated straight from the latch outputs, the restore devices turned on
+   during the common-mode phase, when both outputs pass a PMOS threshold,
+   and their mismatch reached the floating inputs. The offset sigma rose
+   from 6.1 to 11.5 mV. They are now gated after the set and reset
+   inverters, at 7.0 mV.
+
+Replica and detector could not bring the split near 0.2 V
+   A one-stage detector and 16 active replica cells took the split at SAE
+   at tt from 1413 to 615 mV, but the delay from RDONE through the
+   sequencer's gates to SAE, times the bitline slew, sets a floor of
+   several hundred millivolts. Shortening that path in the sequencer is
+   not done.
+
+Systematic offset in the drawn sense amplifier
+   The first extracted sense amplifier had +24.9 mV of offset against
+   about 0 mV on the schematic. X_L had two end drain terminals against
+   one for X_R (about +32 mV alone), and the gate straps, the X_R met1
+   column and the SAED track over the pair were unequal. The pair is now
+   two strips (X_L A TAIL B X_R and X_R B TAIL A X_L), and the straps and
+   tracks are matched. The extracted offset is -3.8 mV at tt, and most
+   of what is left comes from 2.60 against 2.68 fF on OUT_L and OUT_R.
+
+The replica ran ahead of the extracted word line
+   The replica word line was driven by one inverter from WLEN_N, which
+   skipped two stages of the row driver to win time. With the slice
+   extracted, the data word line carries 22.4 fF of wire against the 10 fF
+   estimate, and at ss_0C_1v62 SAE fired with 3 to 4 mV of split, so reads
+   failed. A row-driver copy with the extracted word-line load fixed it
+   (435 mV at ss_0C_1v62, at least 125 mV in every mismatch sample).
+
+Supply current over its limit with the extracted slice
+   With all 16 columns extracted, ``idd`` was 163.3 uA at tt_27C_1v80
+   against a limit of 150 uA, where the schematic gave 122.9 uA. About
+   45 fF of switched wire per column, half of it inside the sense
+   amplifier, had no estimate in the schematic. Not fixed: the macro runs
+   use the schematic column until the sense amplifier's wiring and the
+   read swing are cut.
 
 Sequencer
 ---------
@@ -153,3 +214,11 @@ Unequal bitline capacitance
    reads. VDDA moved to the 3.5 um track, DLE and its complement now run
    beside both bitlines, and the data nets run between the straps. The
    extraction now gives 14.98 fF and 14.84 fF.
+
+Sense amplifier contacts and spacing
+   In the drawn sense amplifier, two gate pads and the SAED pad sat
+   0.215 um from p-diffusion (0.235 um needed), tap and li enclosures of
+   the rail contacts were short, an mcon on every contact at 0.34 um pitch
+   broke the mcon spacing, and latch gate end caps came 0.145 um from the
+   pair's dummy. The pads were moved, the rail contacts pulled in, mcons
+   put on every other contact and the tail device compacted.
