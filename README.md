@@ -18,7 +18,7 @@ clamp holds the array supply VDDA at its retention level.
     |      |   DLE WDEN PRE_N|         |                     | VRAIL
  +--v------v--+  |    |  |   |   +-----+-----------+         |
  | predecoder |<-(----(--(---(---|  replica column |<--------+
- | 16 row     |  |    |  |   |   |  4 active cells,|         |
+ | 16 row     |  |    |  |   |   | 16 active cells,|         |
  | drivers    |<-(----(--(---(---|  detector       |<--------+
  +-----+------+  |    |  |   |   +-----------------+  VRAIL to row drivers
        | WL[15:0]|    |  |   |
