@@ -7,7 +7,7 @@
 #   make run      the main job: the whole macro at the typical corner
 #   make test     logic tests, pytest, signoff run on each configuration, pending list
 #   make gamma    the cell's Gamma sweep (CSV and PNG)
-#   make crossings  each block's shortest bench at the corner crossings (CSV)
+#   make crossings  each block's shortest bench at the corner crossings
 
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
@@ -111,7 +111,7 @@ wl_rail_sweep: netlists
 
 # corner crossings outside CI, one run of each block's shortest bench
 crossings: all
-	$(PYTHON) tools/crossings.py
+	tools/crossings.sh
 
 # column slice layout: leaf cells and the slice in GDS, and its picture
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
