@@ -130,16 +130,18 @@ the run that made it.
        The columns drew 81 uA over a read cycle at tt, 1.8 V.
      - medium
      - The input offset was measured on the sense amplifier alone
-       (``sa_offset``, 30 samples at tt): 11.3 mV sigma for the old pair.
+       (``sa_offset``, 30 samples at tt, schematic): 11.3 mV sigma for the
+       old pair.
        PMOS isolation switches (0.42/0.15) now cut the bitlines from the
        pair as SAE rises, the pair fires from a delayed SAE, and the pair
-       is 3/0.5 um, drawn common-centroid, at 6.97 mV sigma. A restore
+       is 3/0.5 um, drawn common-centroid. A restore
        PMOS, driven after the set and reset inverters, pulls the high
        input back to VDD once the latch has decided, so that the switches
        do not drag the bitline down when they close again. The replica
-       has 16 active cells and the detector is one stage. On the
-       schematic the split at SAE is 464 to 811 mV over the corners and
-       the kick 49 to 62 mV. The split is well under the old figure but
+       has 16 active cells and the detector is one stage. In the
+       clean-clone ``.ci/run`` of commit 7e584d2 (schematic column) the
+       offset sigma was 6.97 mV, the split at SAE 464 to 811 mV over the
+       corners and the kick 49 to 62 mV. The split is well under the old figure but
        not near the plan's 0.2 V, because the delay from RDONE through
        the sequencer's gates to SAE, times a bitline slew of 1.5 to
        2.5 V/ns, sets its floor. The word line closes 0.21 to 0.37 ns
@@ -171,9 +173,11 @@ the run that made it.
        operating point set VDDA, prints ``vdda_drift_mv`` and prints
        ``i_retention_na`` only while the drift is under 1 mV. The rail's
        58.8 nA came from the two off pull-ups of the read-switch NAND
-       against its low output, not from the row drivers. BLEED_EN now
-       opens both VRAIL switches in sleep and VRAIL floats, and the rail
-       draws 0.06 nA. The retention current by block is in the README.
+       against its low output, not from the row drivers, as a copy of
+       the ``sleep`` deck with the supply split by block showed at
+       ff_70C_1v98 (schematic). BLEED_EN now opens both VRAIL switches in
+       sleep and VRAIL floats, and in the same split run the rail draws
+       0.06 nA. The retention current by block is in the README.
      - ``sleep`` at every corner (``i_retention``, ``t_wake``,
        ``sleep_errors``).
    * - R12
@@ -217,8 +221,8 @@ the run that made it.
      - Starting ``sleep`` a little below the settled VDDA gives the same
        drift, because the clamp recovers logarithmically.
      - medium
-     - Only the low nodes are held, as in R11. The drift is under
-       0.001 mV at every corner.
+     - Only the low nodes are held, as in R11. In ``sleep`` runs at the
+       five corners (schematic) the drift was under 0.001 mV.
      - ``sleep`` prints ``vdda_drift_mv``.
    * - R17
      - A bench could not tell a sleep that never happened, or rails not
@@ -227,8 +231,8 @@ the run that made it.
      - ``function`` and ``sleep`` count an error unless READY is low, HDR_N
        high and both VRAIL switch gates high during sleep, and unless VRAIL
        and VWL are within 20 mV of their awake levels at the first word
-       line after wake. With the first landing's rail the check counts one
-       error (read switch gate low in sleep).
+       line after wake. A ``sleep`` run at tt with the first landing's rail
+       (schematic) counted one error (read switch gate low in sleep).
      - ``function`` and ``sleep`` at every corner.
    * - R18
      - Pulling VRAIL to VSS in sleep would move the leak into the VRAIL

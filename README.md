@@ -128,15 +128,18 @@ sequencer and header, take about 9,100 um2.
 
 ### Corner crossings
 
-`make crossings` ran `rail`, `rsnm`, `wsnm`, `hsnm` (nominal cell), `read`
-and `sleep` once at ss_70C_1v62, ff_70C_1v62 and ff_0C_1v98, and at
-ff_70C_1v98 with the passives high and ss_0C_1v62 with them low, on the
-schematic. Every block worked and every row held
-(`doc/results/crossings.csv`, which names the tree it ran on). The worst
-figures were a rail drop of 255.8 mV (ff_70C_1v62), a nominal read SNM of
-345.7 mV (ff_70C_1v62), a read access of 3.66 ns (ss_0C_1v62) and a
-retention current of 10.3 nA (ff_0C_1v98). The passive corners moved
-nothing, because the macro has no kit resistor or capacitor.
+`make crossings` runs `rail`, `rsnm`, `wsnm`, `hsnm`, `read` and `sleep` once,
+with nominal devices, at ss_0C_1v62, ss_70C_1v62, ff_70C_1v62 and
+ff_0C_1v98, at ff_70C_1v98 with the passives high and at ss_0C_1v62 with
+them low, on the schematic, and `read` once more at 1.98 V at the two
+high-supply crossings. `doc/results/crossings.md` keeps signoff's own
+tables and lines from that run and names the commit. Every block worked
+and every row that the runs judge held. The worst figures were a rail drop
+of 255.8 to 378.1 mV (ff_70C_1v62 and ff_0C_1v98), a nominal read SNM of
+345.7 mV (ff_70C_1v62), a read access of 3.71 ns (ss_0C_1v62), a kick of
+81.7 mV at 1.98 V (ff_70C_1v98 with the passives high) and a retention
+current of 10.3 nA (ff_0C_1v98). The passive corners moved nothing,
+because the macro has no kit resistor or capacitor.
 
 ## Set-up
 
@@ -173,7 +176,7 @@ A macro run holds about 2.5 GB, so nothing else may simulate while CI runs.
 | `make test` | logic tests, pytest, `signoff run`, pending list |
 | `make logic` | reset test and self-checking bench of the sequencer, RTL and gates |
 | `make layout` | the column slice's GDS (`build/gds/`) and its picture (`doc/plots/lubsr6_column.png`) |
-| `make crossings` | each block's shortest bench at the corner crossings (`doc/results/crossings.csv`) |
+| `make crossings` | each block's shortest bench at the corner crossings (`doc/results/crossings.md`) |
 | `make gamma` | the cell's Gamma sweep at tt, 1.62 V (`doc/results/gamma_tt_1v62.csv`, `doc/plots/gamma.png`) |
 | `make wl_rail_sweep` | DC sweep of the four trim codes at tt (`doc/results/wl_rail_trim_tt.csv`) |
 
