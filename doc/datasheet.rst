@@ -57,7 +57,8 @@ Pins
      - Word address.
    * - DIN[15:0]
      - input
-     - Write data.
+     - Write data. After the rising edge of a write, hold it until CLK
+       falls.
    * - DOUT[15:0]
      - output
      - Read data. It holds from one read to the next, through writes and
@@ -77,11 +78,16 @@ Operation
 ADDR, EN and WE are held in latches that are open while CLK is low and close
 at its rising edge. DIN is held in a latch in each write driver that closes
 at the rising edge of a write. Both reopen only after the word line and the
-write drivers have turned off and precharge has returned, so an input may
-change from 1 ns after a rising edge. The benches move the inputs 1 ns after
-the rising edge, and one pass of ``function`` moves DIN at the falling edge
-of every write, 12.5 ns ahead of it. No shorter setup or hold was simulated,
-and none is specified.
+write drivers have turned off and precharge has returned.
+
+ADDR, EN and WE may change from 1 ns after a rising edge. After a write,
+DIN must be held until the falling edge of CLK. A DIN change 1 ns after the
+rising edge of a write corrupts the word at ss_0C_1v62, because the DIN
+latch closes only about 1 ns after CLK at that corner. The benches move
+ADDR, EN and WE 1 ns after the rising edge, and DIN 1 ns after the rising
+edge of a read or at the falling edge of a write (one pass of ``function``
+does so at every write, 12.5 ns ahead of the next edge). No shorter setup
+or hold was simulated, and none is specified.
 
 A read opens the addressed word line on the underdriven rail VWL. A replica
 bitline of 16 cells, driven by a copy of the row driver, falls 16 times as
@@ -130,14 +136,15 @@ edge r, at 40 MHz::
       WE      ___________/         \____________________________
               ___________ _________ _________ __________________
       ADDR    ___________X_A_______X_B_______X__________________
-              ___________ _________ ____________________________
-      DIN     ___________X_D_______X____________________________
+              ___________ ______________ _______________________
+      DIN     ___________X_D____________X_______________________
               ____________________________________ _____________
       DOUT    __old_______________________________X_B___________
                                   w         r
 
-The inputs of an access change after the edge before it and are taken at
-its own edge. DOUT changes once, ``t_access`` after edge r, and holds until
+ADDR, EN and WE of an access change after the edge before it and are
+taken at its own edge. DIN is taken at the rising edge of the write and
+held until CLK falls. DOUT changes once, ``t_access`` after edge r, and holds until
 the next read.
 
 Sleep and wake::
@@ -204,8 +211,9 @@ the distance from the worst figure to the limit.
      - extracted
    * - t_access_stretch (stretch)
      - 5 ns
-     - 4.97 ns
-     - 0.03 ns
+     - 4.97 ns at nominal devices, met; 5.30 ns in the mismatch samples,
+       missed
+     - 0.03 ns, nominal only
      - ss_0C_1v62
      - extracted
    * - rsnm
@@ -240,7 +248,7 @@ the distance from the worst figure to the limit.
      - extracted
    * - t_wake
      - 200 ns
-     - 128.8 ns
+     - 128.8 ns at 40 MHz
      - 71.2 ns
      - ss_0C_1v62
      - extracted
@@ -460,7 +468,7 @@ Sleep, wake and retention
 
 ``sleep`` starts from the settled retention state of its corner, sleeps
 for 1 us with CLK stopped, wakes just after a rising edge and reads every
-word back. VDDA drifted by under 0.001 mV in the measuring window at every
+word back with a 40 MHz clock. VDDA drifted by under 0.001 mV in the measuring window at every
 corner. The retention row is judged at ff_70C_1v98 alone; the others are
 printed. All figures are extracted.
 
@@ -497,6 +505,13 @@ printed. All figures are extracted.
      - 6.91 nA
      - 127.1 ns
      - 0
+
+The t_wake figures are at 40 MHz. READY rises on the fourth rising edge
+after SLEEP falls and the first access is taken at the fifth, so t_wake is
+at most five clock periods plus the access time. With the worst access
+time of the mismatch samples, 5.30 ns at ss_0C_1v62, t_wake stays within
+200 ns for a clock period of up to 38.9 ns, that is a clock of 25.7 MHz or
+faster. A 25 MHz clock takes it past 200 ns.
 
 .. image:: plots/retention_vs_temp.png
 
@@ -640,8 +655,8 @@ schematic). The mid code 2'b10 is the one at which every row holds.
      - 305.0 mV
      - 266.0 mV
 
-Only the mid code is held to the rows. The other codes were not run
-through the read, write and margin benches.
+Only the mid code is held to the rows, and no CI run covers the other
+codes. At 2'b00 the read access time at ss_0C_1v62 is longer than 8 ns.
 
 .. image:: plots/trim_levels.png
 

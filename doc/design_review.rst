@@ -339,3 +339,9 @@ with the 16 columns as the extracted slice.
      - low
      - The datasheet gives both figures and says which is which.
      - ``model_agreement`` and ``t_access``.
+   * - R27
+     - The datasheet let DIN change 1 ns after a write's edge (wrong words
+       at ss_0C_1v62) and gave t_wake without its clock.
+     - medium
+     - DIN held until CLK falls; t_wake at 40 MHz, 25.7 MHz at slowest.
+     - Documents only.
