@@ -12,11 +12,8 @@ xrow vss vss vss wl vrail vdd vss lubsr6_row_driver
 * 15 gates of 0.42/0.15 at about 1 fF each plus 16 cell pitches of wire
 cwl wl 0 18f
 
-* bitlines held at VDD by the precharge cell
-xpre bl blb vss vdd lubsr6_precharge
-
-* cell under test
-xcell bl blb wl vdd vss q qb lubsr6_bitcell
+* cell under test, both bitlines held at VDD
+xcell vdd vdd wl vdd vss q qb lubsr6_bitcell
 
 * forcing network, switched between 1 mohm and 1 Tohm by alter
 vforce force 0 0

@@ -20,8 +20,14 @@ SYMMETRIC_V = 0.49
 EARLY_V = (15.5 - 0.51) / 51
 # Its other lobe reaches into B's slope from A's edge at 0.31 V, 51 s = 25.5 - 0.31.
 EARLY_OTHER_V = (25.5 - 0.31) / 51
-# Write side held to 0.2 V: the gap to A's edge at 0.5 V is 0.3 V wide.
-WRITE_V = 0.3
+# Write side held to 0.2 V up to 0.49 V: the narrowest square has its lower corner at (0.2, 0.49) on the
+# write side and its upper corner on A's slope, 51 s = 15.5 - 0.49 (0.3 V where the curves cross the diagonal).
+WRITE_V = (15.5 - 0.49) / 51
+# Shallow A (1 V at 0.3 V to 0 V at 0.7 V) against a write side at 0.1 V up to 0.6 V: the narrowest square has its
+# lower corner at (0.1, 0.6), 3.5 s = 1.75 - 2.5 * 0.1 - 0.6, well off the diagonal, where the side is 0.4 V.
+NECK_V = (1.75 - 2.5 * 0.1 - 0.6) / 3.5
+# The lobe left by that write ends at (0, 0.7) on the write side, where its square is 0.3 V.
+NECK_LOBE_V = 0.3
 
 
 def run_tool(*args):
@@ -58,6 +64,23 @@ def test_write_margin_both_orders(first, second):
     print(f"write, {first} then {second}: {value * 1000:.2f} mV")
     assert name == "wsnm_mv"
     assert value == pytest.approx(WRITE_V, abs=2e-3)
+
+
+@pytest.mark.parametrize("first, second", [("shallow_a", "pulled_b"), ("pulled_b", "shallow_a")])
+def test_write_margin_narrowest_gap_off_the_diagonal(first, second):
+    name, value = figure(run_tool(CASES / f"{first}.txt", CASES / f"{second}.txt", "--mode", "write"))
+    lobes = snm.lobe_squares(snm.read_curve(CASES / f"{first}.txt"), snm.read_curve(CASES / f"{second}.txt"))
+    print(f"write, {first} then {second}: {value * 1000:.2f} mV, lobes {lobes[0] * 1000:.1f} and {lobes[1] * 1000:.1f} mV")
+    assert value == pytest.approx(NECK_V, abs=2e-3)
+    assert sorted(lobes) == pytest.approx([-NECK_V, NECK_LOBE_V], abs=2e-3)
+
+
+def test_write_margin_fails_when_the_gap_never_narrows():
+    result = run_tool(CASES / "sym_a.txt", CASES / "grounded_b.txt", "--mode", "write")
+    print(f"gap that only widens: exit {result.returncode}, {result.stderr.strip()}")
+    assert result.returncode != 0
+    assert "never narrows" in result.stderr
+    assert "snm_mv" not in result.stdout
 
 
 def test_write_margin_negative_when_both_lobes_remain():

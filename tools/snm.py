@@ -10,21 +10,28 @@ Curve A is plotted as y = f(x) and curve B is mirrored about y = x, so the
 two files can be given in either order.
 
 The plane is rotated by 45 degrees (u = (x - y)/sqrt 2, v = (x + y)/sqrt 2).
-For decreasing transfer curves the largest square inside a lobe has its
-diagonal along v, so its side is the largest vertical gap between the two
-rotated curves in that lobe, divided by sqrt 2. The gap is signed: positive
-inside a lobe, negative where the lobe has closed. The two lobes are split
-at the crossing that separates them (the metastable point), or at u = 0
-when the cell is monostable.
+For decreasing transfer curves a square between them has its diagonal along
+v, so its side is the vertical gap between the two rotated curves at its u,
+divided by sqrt 2. The gap is signed: positive inside the upper-left lobe,
+negative inside the lower-right one.
 
-hold, read: the smaller of the two lobe squares. A monostable cell gives a
-negative figure, the side of the smallest square that fits between the
-curves where the lost lobe would be.
+Bistable cell: the two lobes are split at the crossing nearest the diagonal
+(the metastable point), and each lobe's figure is its largest square.
 
-write: the lobe that the write must remove is the weaker one. The write SNM
-is the side of the smallest square that fits between the curves in its
-place (positive when the cell has been written), or minus the side of the
-largest square still inside it when the write fails.
+Monostable cell: the curves meet once, at the state that is left. From
+there the gap widens to the largest square of the lobe that is left, then
+narrows again where the other lobe was and widens beyond it. The lost
+lobe's figure is minus the side of the smallest square that fits between
+the curves at that narrowest point, which may lie on either side of the
+diagonal. The curves would meet there first under a noise source, so it is
+the conventional write SNM of a written cell.
+
+hold, read: the smaller of the two lobe figures, so a monostable cell gives
+a negative figure.
+
+write: minus the smaller lobe figure. A written cell gives the side of the
+smallest square between the curves; a cell that is still bistable gives
+minus the largest square of its weaker lobe.
 """
 
 import argparse
@@ -35,6 +42,8 @@ import numpy as np
 
 MIN_POINTS = 10
 GRID_POINTS = 4001
+# smallest dip in the gap taken as the end of a lobe, above the curves' noise
+NARROWING_V = 0.5e-3
 
 
 class CurveError(ValueError):
@@ -101,18 +110,38 @@ def lobe_squares(curve_a, curve_b):
 
     # split at the + to - crossing nearest the diagonal
     falling = np.nonzero((gap[:-1] > 0) & (gap[1:] <= 0))[0]
-    split = 0.0
     if falling.size:
         index = falling[np.argmin(np.abs(grid[falling]))]
         split = grid[index] - gap[index] * (grid[index + 1] - grid[index]) / (gap[index + 1] - gap[index])
+        left = grid <= split
+        right = grid >= split
+        if not left.any() or not right.any():
+            raise CurveError("the curves cover only one side of the diagonal")
+        return gap[left].max() / math.sqrt(2.0), (-gap[right]).max() / math.sqrt(2.0)
 
-    left = grid <= split
-    right = grid >= split
-    if not left.any() or not right.any():
-        raise CurveError("the curves cover only one side of the diagonal")
-    upper_left = gap[left].max() / math.sqrt(2.0)
-    lower_right = (-gap[right]).max() / math.sqrt(2.0)
-    return upper_left, lower_right
+    # monostable: walk away from the state that is left
+    middle = int(np.searchsorted(grid, 0.0))
+    if np.interp(0.0, grid, gap) > 0:
+        lobe, neck = lost_lobe(gap, middle)
+        return lobe / math.sqrt(2.0), -neck / math.sqrt(2.0)
+    lobe, neck = lost_lobe(-gap[::-1], gap.size - middle)
+    return -neck / math.sqrt(2.0), lobe / math.sqrt(2.0)
+
+
+def lost_lobe(height, middle):
+    """Return the largest and the narrowest gap beyond the stable point ahead of index middle."""
+    meeting = np.nonzero(height[:middle] <= 0)[0]
+    height = height[meeting.max() + 1:] if meeting.size else height
+    if height.size < 3:
+        raise CurveError("the curves meet over the whole sweep")
+
+    # the lobe that is left ends where the gap first narrows
+    running = np.maximum.accumulate(height)
+    narrowing = np.nonzero(height < running - NARROWING_V)[0]
+    if not narrowing.size:
+        raise CurveError("the gap between the curves never narrows, so no lost lobe can be found")
+    peak = int(np.argmax(height[:narrowing[0]]))
+    return height[peak], height[peak:].min()
 
 
 def snm(curve_a, curve_b, mode="hold"):
