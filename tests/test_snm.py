@@ -28,6 +28,9 @@ WRITE_V = (15.5 - 0.49) / 51
 NECK_V = (1.75 - 2.5 * 0.1 - 0.6) / 3.5
 # The lobe left by that write ends at (0, 0.7) on the write side, where its square is 0.3 V.
 NECK_LOBE_V = 0.3
+# A write side parallel to the shallow A (slope -2.5) from (0, 0.75) to (0.2, 0.25) keeps the gap at
+# 3.5 s = 1.75 - 0.75 while the lower corner runs along it, then widens; it never narrows.
+PLATEAU_V = (1.75 - 0.75) / 3.5
 
 
 def run_tool(*args):
@@ -75,12 +78,11 @@ def test_write_margin_narrowest_gap_off_the_diagonal(first, second):
     assert sorted(lobes) == pytest.approx([-NECK_V, NECK_LOBE_V], abs=2e-3)
 
 
-def test_write_margin_fails_when_the_gap_never_narrows():
-    result = run_tool(CASES / "sym_a.txt", CASES / "grounded_b.txt", "--mode", "write")
-    print(f"gap that only widens: exit {result.returncode}, {result.stderr.strip()}")
-    assert result.returncode != 0
-    assert "never narrows" in result.stderr
-    assert "snm_mv" not in result.stdout
+@pytest.mark.parametrize("first, second", [("shallow_a", "parallel_b"), ("parallel_b", "shallow_a")])
+def test_write_margin_where_the_gap_never_narrows(first, second):
+    name, value = figure(run_tool(CASES / f"{first}.txt", CASES / f"{second}.txt", "--mode", "write"))
+    print(f"write, flat gap, {first} then {second}: {value * 1000:.2f} mV")
+    assert value == pytest.approx(PLATEAU_V, abs=2e-3)
 
 
 def test_write_margin_negative_when_both_lobes_remain():

@@ -24,7 +24,9 @@ narrows again where the other lobe was and widens beyond it. The lost
 lobe's figure is minus the side of the smallest square that fits between
 the curves at that narrowest point, which may lie on either side of the
 diagonal. The curves would meet there first under a noise source, so it is
-the conventional write SNM of a written cell.
+the conventional write SNM of a written cell. Where the gap never narrows,
+the narrowest point is taken where it widens least, the limit of a neck
+that has just flattened out.
 
 hold, read: the smaller of the two lobe figures, so a monostable cell gives
 a negative figure.
@@ -44,6 +46,8 @@ MIN_POINTS = 10
 GRID_POINTS = 4001
 # smallest dip in the gap taken as the end of a lobe, above the curves' noise
 NARROWING_V = 0.5e-3
+# span of grid points over which a widening gap's slope is taken
+SLOPE_POINTS = 20
 
 
 class CurveError(ValueError):
@@ -138,10 +142,16 @@ def lost_lobe(height, middle):
     # the lobe that is left ends where the gap first narrows
     running = np.maximum.accumulate(height)
     narrowing = np.nonzero(height < running - NARROWING_V)[0]
-    if not narrowing.size:
-        raise CurveError("the gap between the curves never narrows, so no lost lobe can be found")
-    peak = int(np.argmax(height[:narrowing[0]]))
-    return height[peak], height[peak:].min()
+    if narrowing.size:
+        peak = int(np.argmax(height[:narrowing[0]]))
+        return height[peak], height[peak:].min()
+
+    # a gap that only widens is narrowest where it widens least
+    if height.size <= 2 * SLOPE_POINTS:
+        raise CurveError("too few points beyond the stable point to find the narrowest gap")
+    slope = height[SLOPE_POINTS:] - height[:-SLOPE_POINTS]
+    flattest = int(np.argmin(slope)) + SLOPE_POINTS // 2
+    return height[flattest], height[flattest]
 
 
 def snm(curve_a, curve_b, mode="hold"):

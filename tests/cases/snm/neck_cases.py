@@ -30,5 +30,6 @@ write("shallow_a.txt", "inverter falling from 0.3 to 0.7 V", lambda x: ramp(x, 0
 # written side, high level pulled to 0.1 V, switching from 0.6 to 0.7 V
 write("pulled_b.txt", "write side at 0.1 V, falling from 0.6 to 0.7 V", lambda x: ramp(x, 0.6, 0.1, 0.7, 0.0))
 
-# written side held at 0 V, so the gap only widens from the stable point
-write("grounded_b.txt", "write side held at 0 V", lambda x: 0.0)
+# written side parallel to the shallow inverter from 0.25 to 0.75 V in, so the gap stays flat there and never narrows
+write("parallel_b.txt", "write side parallel to the shallow inverter from 0.25 to 0.75 V",
+      lambda x: ramp(x, 0.0, 0.25, 0.25, 0.2) if x < 0.25 else ramp(x, 0.25, 0.2, 0.75, 0.0))
