@@ -62,8 +62,8 @@ pull-down width 0.42, 0.84, 1.26 and 1.68 um. The read SNM uses the word line
 from lubsr6_wl_rail at the mid trim code, simulated in the same run
 (1.334 V at tt, 1.62 V). The write SNM uses a full word line with BL at 0 V.
 The table goes to ``doc/results/gamma_tt_1v62.csv`` and the plot to
-``doc/plots/gamma.png``. The figures here are from ``make gamma`` run on the
-circuits of commit 5009261.
+``doc/plots/gamma.png``. The figures here are from ``make gamma`` run on
+commit 4a44fe9.
 
 .. figure:: plots/gamma.png
 
@@ -72,7 +72,7 @@ circuits of commit 5009261.
 
 Read SNM rises mainly with the cell ratio and write SNM falls with the
 pull-up ratio. Over the whole sweep both stay far above their limits
-(read SNM 343 to 471 mV, write SNM 593 to 689 mV), because at 1.62 V the
+(read SNM 343 to 471 mV, write SNM 576 to 630 mV), because at 1.62 V the
 devices are in strong inversion and the underdriven word line weakens the
 pass gate during reads. The choice is therefore set by leakage, area and
 mismatch rather than by the nominal margins. The smallest pull-up keeps the
@@ -92,27 +92,34 @@ transfer curves.
 - Hold and read SNM are the side of the square in the smaller lobe.
   A monostable cell gives a negative figure.
 - Write SNM is taken in the lobe that the write must remove, which is the
-  weaker lobe. It is the side of the smallest square that fits between the
-  curves where that lobe used to be, positive once the cell is written. If
-  the lobe survives, the figure is minus the side of the largest square still
-  inside it.
+  weaker lobe. Once the cell is written the curves meet only at the new
+  state. From there the gap between them widens to the largest square of
+  the lobe that is left, narrows where the removed lobe was, and widens
+  again. The write SNM is the side of the smallest square that fits between
+  the curves at that narrowest point, which often lies well off the
+  diagonal (at sf_0C_1v62 near u = -0.3 V, 567 mV, where the gap on the
+  diagonal holds 702 mV). Where the gap never narrows, the point where it
+  widens least is taken. If the lobe survives, the figure is minus the
+  side of the largest square still inside it.
 
 Measured margins
 ----------------
 
-The read and write benches force Q, then QB, of one cell through a resistor
-switched between 1 mohm and 1 Tohm, so that both curves of a mismatch sample
-come from the same draw. The hold bench places two cells on the array's own
-VDDA, forces Q of one and QB of the other with ramps that end at the present
-VDDA, and takes both curves from one transient, so a single operating point
-of the array serves the whole sample.
+Every bench forces Q, then QB, of one cell through a resistor switched
+between 1 mohm and 1 Tohm and sweeps it in DC, so that both curves of a
+mismatch sample come from the same draw. The read bench holds both
+bitlines at VDD. The hold bench first finds the VDDA that the header clamp
+sets for an array of 17 columns in its operating point, then sweeps the
+cell under test on a source at that level, so that the current of the
+forced node does not pull VDDA down. The array's cells are grouped by
+eight (m=8), which shares one mismatch draw among eight cells and so only
+widens the spread of VDDA.
 
-The figures below come from the 30-sample mismatch runs of
-``signoff run signoff/lubsr6.toml`` (schematic, 1.62 V, fixed seeds) in the
-clean-clone ``.ci/run`` of commit 5009261. VWL is the word line that
-``lubsr6_wl_rail`` gives at the mid trim code, and VDDA is the retention
-level set by the header clamp at the start of the hold run. Both are the
-range over the 30 samples.
+The figures below come from ``signoff sim signoff/lubsr6.toml rsnm wsnm
+hsnm`` with 30 mismatch samples (schematic, 1.62 V, the fixed seeds of the
+CI run) on commit 4a44fe9. VWL is the word line that ``lubsr6_wl_rail``
+gives at the mid trim code, and VDDA is the retention level that the
+header clamp sets. Both are the range over the 30 samples.
 
 .. list-table:: SNM at each corner, schematic, 1.62 V, 30 samples (mV)
    :header-rows: 1
@@ -126,53 +133,47 @@ range over the 30 samples.
      - hsnm mean - 3 sigma
      - VDDA (V)
    * - tt_27C_1v80
-     - 405.9
-     - 11.9
-     - 370.1
-     - 1.321 to 1.347
-     - 569.4
-     - 439.1
-     - 1.178 to 1.184
+     - 378.0
+     - 20.9
+     - 315.4
+     - 1.321 to 1.348
+     - 566.4
+     - 438.3
+     - 1.179 to 1.184
    * - ss_0C_1v62
-     - 451.6
-     - 15.0
-     - 406.6
+     - 436.5
+     - 19.6
+     - 377.7
      - 1.285 to 1.309
-     - 556.0
-     - 381.3
-     - 1.085 to 1.090
+     - 563.5
+     - 401.9
+     - 1.085 to 1.091
    * - ff_70C_1v98
-     - 349.3
-     - 10.6
-     - 317.7
+     - 303.9
+     - 21.8
+     - 238.4
      - 1.370 to 1.397
-     - 576.9
-     - 462.0
-     - 1.292 to 1.297
+     - 563.5
+     - 493.4
+     - 1.293 to 1.300
    * - sf_0C_1v62
-     - 428.0
-     - 6.1
-     - 409.7
+     - 294.6
+     - 18.9
+     - 237.9
      - 1.352 to 1.379
-     - 623.9
-     - 433.0
-     - 1.052 to 1.057
+     - 537.9
+     - 322.8
+     - 1.053 to 1.058
    * - fs_70C_1v62
-     - 460.4
-     - 20.8
-     - 398.1
+     - 450.9
+     - 22.7
+     - 382.9
      - 1.302 to 1.328
-     - 541.0
-     - 454.1
-     - 1.330 to 1.335
+     - 545.8
+     - 565.1
+     - 1.331 to 1.337
 
-The limits are 90 mV (read), 100 mV (write) and 120 mV (hold). The read
-margin is lowest at ff_70C_1v98, where the underdrive rail gives the
-highest word line. The hold figure is conservative, because the fight
-current of a forced node pulls VDDA down through the clamp by up to about
-0.2 V during the sweep.
-
-In the same run the read bench (slice extracted) gave a bitline split of
-434 mV (ss_0C_1v62) to 915 mV (sf_0C_1v62) when SAE rose, and at least
-171 mV in every mismatch sample, so the replica column fires the sense
-amplifiers late rather than early.
+The limits are 90 mV (read), 100 mV (write) and 120 mV (hold). All three
+margins are least at sf_0C_1v62, which also has the lowest VDDA in sleep.
+The read margin at ff_70C_1v98, where the read word line is highest, is
+within 1 mV of it.

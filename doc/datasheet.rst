@@ -218,21 +218,21 @@ the distance from the worst figure to the limit.
      - extracted
    * - rsnm
      - 90 mV, mean - 3 sigma
-     - 317.7 mV
-     - 227.7 mV
-     - ff_70C_1v98 at 1.62 V
+     - 237.9 mV
+     - 147.9 mV
+     - sf_0C_1v62
      - schematic, 30 samples
    * - wsnm
      - 100 mV, mean - 3 sigma
-     - 541.0 mV
-     - 441.0 mV
-     - fs_70C_1v62
+     - 537.9 mV
+     - 437.9 mV
+     - sf_0C_1v62
      - schematic, 30 samples
    * - hsnm
      - 120 mV, mean - 3 sigma
-     - 381.3 mV
-     - 261.3 mV
-     - ss_0C_1v62
+     - 322.8 mV
+     - 202.8 mV
+     - sf_0C_1v62
      - schematic, 30 samples
    * - i_retention
      - 400 nA
@@ -567,10 +567,13 @@ Cell margins
 ~~~~~~~~~~~~
 
 Mean minus 3 sigma over 30 mismatch samples at 1.62 V, from the cell's
-schematic: the read margin with the word line from the rail at the mid
-code through a row driver, the write margin with a row driver and a write
-driver, and the hold margin at the VDDA that the header clamp sets under a
-full array.
+schematic: the read margin with both bitlines held at VDD and the word line
+from the rail at the mid code through a row driver, the write margin with a
+row driver and a write driver, and the hold margin from DC sweeps at the
+VDDA that the header clamp sets under a full array. The figures come from
+``signoff sim signoff/lubsr6.toml rsnm wsnm hsnm`` with its fixed seeds on
+commit 4a44fe9, the benches and seeds of the CI run. All three margins are
+least at sf_0C_1v62; the read margin at ff_70C_1v98 is within 1 mV of it.
 
 .. list-table::
    :header-rows: 1
@@ -580,25 +583,25 @@ full array.
      - Write SNM
      - Hold SNM
    * - tt_27C_1v80
-     - 370.1 mV
-     - 569.4 mV
-     - 439.1 mV
+     - 315.4 mV
+     - 566.4 mV
+     - 438.3 mV
    * - ss_0C_1v62
-     - 406.6 mV
-     - 556.0 mV
-     - 381.3 mV
+     - 377.7 mV
+     - 563.5 mV
+     - 401.9 mV
    * - ff_70C_1v98
-     - 317.7 mV
-     - 576.9 mV
-     - 462.0 mV
+     - 238.4 mV
+     - 563.5 mV
+     - 493.4 mV
    * - sf_0C_1v62
-     - 409.7 mV
-     - 623.9 mV
-     - 433.0 mV
+     - 237.9 mV
+     - 537.9 mV
+     - 322.8 mV
    * - fs_70C_1v62
-     - 398.1 mV
-     - 541.0 mV
-     - 454.1 mV
+     - 382.9 mV
+     - 545.8 mV
+     - 565.1 mV
 
 .. image:: plots/butterflies.png
 

@@ -201,8 +201,8 @@ the run that made it.
      - With the extracted slice in every macro bench, the clean-clone
        ``.ci/run`` of commit 91ab308 took 198.7 core-minutes, over the 180
        allowed. ``read`` now starts awake and reads two preset rows (47 s
-       of CPU at ss_0C_1v62 against 79 s), ``hsnm`` samples its ramps every
-       1 ns instead of 0.5 ns, and ``sa_offset`` steps at 50 ps. The
+       of CPU at ss_0C_1v62 against 79 s), ``hsnm`` sampled its transient
+       ramps every 1 ns (it now sweeps in DC), and ``sa_offset`` steps at 50 ps. The
        clean-clone ``.ci/run`` of commit 71f17d8, with the model, logic,
        flow and fault benches added, took 1530 s and 174.4 core-minutes
        (README). A macro run with the extracted slice holds 2.7 GB, so
@@ -345,3 +345,9 @@ with the 16 columns as the extracted slice.
      - medium
      - DIN held until CLK falls; t_wake at 40 MHz, 25.7 MHz at slowest.
      - Documents only.
+   * - R28
+     - SNM overstated: write mode read the gap on the diagonal, ``rsnm``
+       let the bitlines droop, ``hsnm`` took unsettled transient curves.
+     - medium
+     - Narrowest gap; bitlines at VDD; DC sweeps at clamped VDDA.
+     - ``rsnm``, ``wsnm``, ``hsnm``; SNM tests.

@@ -44,9 +44,28 @@ Hold SNM bench lifted VDDA
    A forcing ramp from 0 to VDD drove the forced node above VDDA, so the
    cell's pull-up carried current back into VDDA and the retention level
    rose by about 0.1 V during the sweep. The ramp now ends at the present
-   VDDA. The bench prints the lowest VDDA of the sweeps as ``vdda_low_v``,
-   because the fight current of a forced node still lowers VDDA through
-   the high-impedance clamp, which makes the figure conservative.
+   VDDA. The bench then printed the lowest VDDA of the sweeps as
+   ``vdda_low_v``, because the fight current of a forced node still lowered
+   VDDA through the high-impedance clamp.
+
+The cell margins were overstated
+   Three faults together raised the margins, most at sf_0C_1v62 (nominal
+   devices). The write mode of ``tools/snm.py`` split a written cell's
+   curves at the diagonal and returned the gap there (702 mV), while the
+   narrowest gap, off the diagonal, holds a square of 567 mV. ``rsnm`` held
+   the bitlines only through the precharge PMOS, so in the DC sweep the
+   forced cell pulled the low bitline down to 0.09 V and the read disturb
+   was mostly gone (432.5 against 315.6 mV with both bitlines at VDD).
+   ``hsnm`` took its curves from a 100 ns ramp that a cell at the retention
+   level does not follow, so QB rose above VDDA and the cell flipped late
+   (459 against 350 mV in DC at the clamped VDDA). The tool now takes the
+   narrowest gap beyond the lobe that is left, the read bench holds both
+   bitlines at VDD, and the hold bench sweeps in DC on a source set to the
+   VDDA that the clamp gives the array. Mean minus 3 sigma at sf_0C_1v62
+   went from 409.7, 623.9 and 433.0 mV to 237.9, 537.9 and 322.8 mV. The
+   first DC hold bench, with 272 separate array cells held by nodesets,
+   took 10 to 19 minutes a run under signoff's HSPICE-compatible mode; the
+   array's low nodes are now tied to VSS and its cells grouped by eight.
 
 The rail bench gave one drop for every trim code
    The first ``rail`` bench kept the supply in a ``let`` vector, which lived

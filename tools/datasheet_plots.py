@@ -26,8 +26,8 @@ with LIMITS.open("rb") as handle:
     CORNER_VDD = {corner["name"]: corner["vdd"] for corner in tomllib.load(handle)["corner"]}
 CORNERS = list(CORNER_VDD)
 CODES = [("00", "drop_00_mv"), ("01", "drop_01_mv"), ("10", "drop_mid_mv"), ("11", "drop_11_mv")]
-BUTTERFLIES = [("rsnm", "read", "ff_70C_1v98"), ("wsnm", "write", "fs_70C_1v62"),
-               ("hsnm", "hold", "ss_0C_1v62")]
+BUTTERFLIES = [("rsnm", "read", "sf_0C_1v62"), ("wsnm", "write", "sf_0C_1v62"),
+               ("hsnm", "hold", "sf_0C_1v62")]
 FIGURE = re.compile(r"^(\w+) = (-?[0-9.eE+-]+)\s*$")
 
 
@@ -119,6 +119,11 @@ def collect(folder):
                              "vwl_v": round(vdd - drop, 4)})
     write_table(RESULTS / "trim_levels.csv", rows)
 
+    collect_butterflies(folder)
+
+
+def collect_butterflies(folder):
+    """Record the butterfly curves of tools/datasheet_runs.sh in doc/results."""
     target = RESULTS / "butterflies"
     target.mkdir(exist_ok=True)
     for bench, _, corner in BUTTERFLIES:
@@ -191,9 +196,13 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--collect", metavar="FOLDER", type=Path,
                         help="first record the runs of tools/datasheet_runs.sh in doc/results")
+    parser.add_argument("--collect-butterflies", metavar="FOLDER", type=Path,
+                        help="first record only the butterfly runs of tools/datasheet_runs.sh butterflies")
     args = parser.parse_args()
     if args.collect:
         collect(args.collect)
+    if args.collect_butterflies:
+        collect_butterflies(args.collect_butterflies)
     plot()
 
 

@@ -21,6 +21,20 @@ run() {
     fi
 }
 
+# butterflies at the corner where each margin is least
+butterflies() {
+    run rsnm sf_0C_1v62 --at vdd=1.62
+    run wsnm sf_0C_1v62 --at vdd=1.62
+    run hsnm sf_0C_1v62 --at vdd=1.62
+}
+
+# 'butterflies' as argument reruns only those
+if [ "${1:-}" = butterflies ]; then
+    butterflies
+    python3 tools/datasheet_plots.py --collect-butterflies "$out"
+    exit 0
+fi
+
 # Access time against supply: each call runs its three supplies side by side,
 # about 8 GB, so the corners go one after another.
 for corner in $corners; do
@@ -36,9 +50,5 @@ for corner in $corners; do
     run rail "$corner"
 done
 
-# butterflies at the corners where each margin is least
-run rsnm ff_70C_1v98 --at vdd=1.62
-run wsnm fs_70C_1v62 --at vdd=1.62
-run hsnm ss_0C_1v62 --at vdd=1.62
-
+butterflies
 python3 tools/datasheet_plots.py --collect "$out"

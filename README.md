@@ -61,9 +61,9 @@ the limits are the specification's.
 | t_access_mismatch | 8 ns, 10 samples | 5.30 ns | ss_0C_1v62 | extracted | met |
 | read_errors_mismatch | 0, 10 samples | 0 in 30 runs | | extracted | met |
 | t_access_stretch | 5 ns | 4.97 ns at nominal devices; 5.30 ns in the mismatch samples | ss_0C_1v62 | extracted | stretch, met at nominal devices only, missed in the mismatch samples |
-| rsnm | 90 mV, mean - 3 sigma | 317.7 mV | ff_70C_1v98 | schematic | met |
-| wsnm | 100 mV, mean - 3 sigma | 541.1 mV | fs_70C_1v62 | schematic | met |
-| hsnm | 120 mV, mean - 3 sigma | 381.3 mV | ss_0C_1v62 | schematic | met |
+| rsnm | 90 mV, mean - 3 sigma | 237.9 mV | sf_0C_1v62 | schematic | met |
+| wsnm | 100 mV, mean - 3 sigma | 537.9 mV | sf_0C_1v62 | schematic | met |
+| hsnm | 120 mV, mean - 3 sigma | 322.8 mV | sf_0C_1v62 | schematic | met |
 | i_retention | 400 nA | 9.57 nA, settled | ff_70C_1v98 | extracted | met |
 | i_retention_stretch | 150 nA | 9.57 nA | ff_70C_1v98 | extracted | stretch, met |
 | t_wake | 200 ns | 128.8 ns at 40 MHz (within 200 ns down to 25.7 MHz) | ss_0C_1v62 | extracted | met |
