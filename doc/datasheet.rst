@@ -611,7 +611,7 @@ schematic; run on commit 4e47122). Their squares are the nominal cell's, above t
 mean minus 3 sigma of the table.
 
 The cell was sized by the Gamma sweep of ``make gamma`` (tt, 1.62 V,
-schematic, run on the circuits of commit 5009261), recorded in
+schematic, run on commit 4a44fe9), recorded in
 ``doc/results/gamma_tt_1v62.csv``; the choice is
 explained in ``doc/cell_sizing.rst``.
 
