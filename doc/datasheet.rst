@@ -605,10 +605,10 @@ least at sf_0C_1v62; the read margin at ff_70C_1v98 is within 1 mV of it.
 
 .. image:: plots/butterflies.png
 
-The butterflies are those of the nominal cell at the corner where each
-margin is least (``make datasheet-runs``, ``doc/results/butterflies/``,
-schematic; run on commit 4e47122). Their squares are the nominal cell's, above the
-mean minus 3 sigma of the table.
+The butterflies are those of the nominal cell at sf_0C_1v62, where every
+margin is least (``tools/datasheet_runs.sh butterflies``,
+``doc/results/butterflies/``, schematic; run on commit 4a44fe9). Their
+squares are the nominal cell's, above the mean minus 3 sigma of the table.
 
 The cell was sized by the Gamma sweep of ``make gamma`` (tt, 1.62 V,
 schematic, run on commit 4a44fe9), recorded in
