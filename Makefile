@@ -8,6 +8,7 @@
 #   make test     logic tests, pytest, signoff run on each configuration, pending list
 #   make gamma    the cell's Gamma sweep (CSV and PNG)
 #   make crossings  each block's shortest bench at the corner crossings
+#   make flow-wires  the sequencer's wire table from the routed flow
 #   make datasheet-runs   the sweeps behind the datasheet's curves, recorded in doc/results
 #   make datasheet-plots  the datasheet's curves from the recorded results
 
@@ -25,6 +26,8 @@ NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(LEAVES)))
 SEQUENCER_PORTS := CLK RESET_N SLEEP EN WE ADDR3 ADDR2 ADDR1 ADDR0 RDONE \
   A3 A2 A1 A0 WLEN_N WMODE WDEN DLE PRE_N SAE HDR_N BLEED_EN READY VDD VSS
 KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+KIT_CELLS := build/kit/lubsr6_hd_cells.spice
+SEQUENCER_WIRES := flow/lubsr6_sequencer_wires.txt
 IVERILOG := iverilog -g2012
 IVERILOG_KIT := $(IVERILOG) -DFUNCTIONAL -DUNIT_DELAY=\#1 \
   $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
@@ -32,7 +35,7 @@ IVERILOG_KIT := $(IVERILOG) -DFUNCTIONAL -DUNIT_DELAY=\#1 \
 GENERATED_SPICE := spice/lubsr6_column.spice spice/lubsr6_decoder.spice
 GENERATED_BENCHES := benches/function.sp benches/read.sp benches/sleep.sp
 
-.PHONY: all netlists sequencer run test logic pytest signoff gamma wl_rail_sweep crossings clean \
+.PHONY: all netlists sequencer run test logic pytest signoff gamma wl_rail_sweep crossings clean flow-wires \
   datasheet-runs datasheet-plots
 
 all: netlists sequencer $(GENERATED_SPICE) $(GENERATED_BENCHES) build/netlist/lubsr6_column_full.spice \
@@ -55,9 +58,22 @@ build/synth/lubsr6_sequencer.v: rtl/lubsr6_sequencer.sv synth/lubsr6_sequencer.t
 	TMPDIR=/tmp yosys -q -l build/synth/yosys.log -c synth/lubsr6_sequencer.tcl
 	@test -s $@
 
-build/netlist/lubsr6_sequencer.spice: build/synth/lubsr6_sequencer.v tools/yosys_to_spice.py
+build/netlist/lubsr6_sequencer.spice: build/synth/lubsr6_sequencer.v $(KIT_CELLS) $(SEQUENCER_WIRES) \
+  tools/yosys_to_spice.py
 	@mkdir -p build/netlist
-	$(PYTHON) tools/yosys_to_spice.py $< $@ --top lubsr6_sequencer --ports "$(SEQUENCER_PORTS)"
+	$(PYTHON) tools/yosys_to_spice.py $< $@ --top lubsr6_sequencer --ports "$(SEQUENCER_PORTS)" \
+	  --cells $(KIT_CELLS) --wires $(SEQUENCER_WIRES)
+
+# kit cells of the sequencer from their drawn layouts, checked against the kit netlists
+$(KIT_CELLS): build/synth/lubsr6_sequencer.v tools/extract_kit_cells.py tools/check_kit_cells.py
+	$(PYTHON) tools/extract_kit_cells.py $< $@
+	$(PYTHON) tools/check_kit_cells.py $@
+
+# sequencer wire table from the routed block, committed; the flow takes about 10 minutes
+flow-wires:
+	SIGNOFF_DIR=$(CURDIR)/build/flow flow/run.sh
+	$(PYTHON) tools/flow_wires.py build/flow/orfs/results/sky130hd/lubsr6_sequencer/base/6_final.spef \
+	  $(SEQUENCER_WIRES)
 
 # column slice with its leaf cells, the schematic that the layout is matched to
 COLUMN_LEAVES := bitcell precharge write_driver sense_amp

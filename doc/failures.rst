@@ -260,6 +260,25 @@ Kit models have no gate delay
    model compiles the sequencer with ``UNIT_DELAY`` empty and puts each
    stage's gate delay on the sequencer's output, once, as a parameter.
 
+Supply current over its limit with the kit cells as drawn
+   Once the sequencer's kit cells ran from their Magic extractions
+   (junction areas and the cells' own wiring) and the sequencer's nets and
+   the control nets outside the slice carried wire loads, ``function`` at
+   tt_27C_1v80 gave 161.9 uA against the 150 uA limit, where the kit's
+   plain netlists without wires gave 145.9 uA. A copy of the deck split by
+   cycle gave 133.6 uA over write cycles (119.9 before), 192.4 uA over
+   read cycles (173.2) and 23.8 uA awake with no access (17.5). ``read`` at
+   ss_0C_1v62 went from 4.97 to 5.41 ns. Not fixed yet: the current must
+   come down in the circuits, since the loads are the layout's.
+
+The model bench timed en_q instead of CLK
+   With the extracted kit cells, en_q settled about 2 ns after the last
+   short wake edge of the model bench's control deck fell, after the read
+   edge at ss_0C_1v62, and the control deck printed 0.75 ns from CLK to
+   WLEN_N where the macro read gave 0.54 ns. Its deck also stopped before
+   RDONE fell. The read edge now comes 6 ns after the last wake edge, and
+   the deck runs 6 ns past the falling edge.
+
 Layout
 ------
 

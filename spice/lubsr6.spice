@@ -37,8 +37,45 @@ xcol15 wl15 wl14 wl13 wl12 wl11 wl10 wl9 wl8 wl7 wl6 wl5 wl4 wl3 wl2 wl1 wl0 DIN
 
 * The word lines, PRE_N, SAE, DLE, WDEN and VDDA run inside the extracted
 * column slices, so only the wires outside the array are estimated here.
+* The floorplan is that of the datasheet's area estimate. The replica column
+* sits left of the 16 slices, the 12 um decoder strip left of it along the
+* rows, and the sequencer block (about 34 um square) below the decoder beside
+* the replica column's periphery, with the rail and the header below it. Each
+* length is taken at 0.172 fF/um on met1 and 0.136 fF/um on met2, the sky130hd
+* figures of the OpenROAD flow. Every receiving block is in this netlist, so
+* no pin load is added, and the sequencer's own routing is in its netlist.
 * WLEN_N to the row drivers (about 40 um of met2), VRAIL along the decoder
 * (about 60 um of met2)
 cwire_wlen_n wlen_n VSS 5f
 cwire_vrail vrail VSS 8f
+
+* SAE to slice 0, 17 um of met1 past the decoder and the replica column
+* and 5 um of met2
+cwire_sae sae VSS 3.6f
+
+* DLE and WDEN to the write drivers, 17 um of met1 and 10 um of met2
+cwire_dle dle VSS 4.3f
+cwire_wden wden VSS 4.3f
+
+* PRE_N to the precharge row and the replica's precharge, 17 um of met1 and
+* 15 um of met2
+cwire_pre_n pre_n VSS 5.0f
+
+* A[3:0] up to the predecoder at the foot of the decoder, 11 um of met2 and
+* 6 um of met1 each
+cwire_a3 a3 VSS 2.5f
+cwire_a2 a2 VSS 2.5f
+cwire_a1 a1 VSS 2.5f
+cwire_a0 a0 VSS 2.5f
+
+* RDONE from the replica detector, 15 um of met1 and 5 um of met2
+cwire_rdone rdone VSS 3.3f
+
+* BLEED_EN down to the rail (20 um of met2) and across to the replica
+* detector (20 um of met1)
+cwire_bleed_en bleed_en VSS 6.2f
+
+* WMODE down to the rail and HDR_N down to the header, 20 um of met2 each
+cwire_wmode wmode VSS 2.7f
+cwire_hdr_n hdr_n VSS 2.7f
 .ends lubsr6

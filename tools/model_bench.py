@@ -118,11 +118,11 @@ def kit_extras(netlist, folder):
 
 
 def sequencer_driver(net):
-    """Kit buffer that drives a sequencer output, so that a bench can drive the net as the macro does."""
+    """Extracted kit buffer that drives a sequencer output, so that a bench can drive the net as the macro does."""
     for line in SEQUENCER.read_text().splitlines():
         words = line.split()
         if len(words) == 8 and words[0].startswith("X") and words[6] == net \
-                and re.fullmatch(r"sky130_fd_sc_hd__(clk)?buf_\d+", words[7]):
+                and re.fullmatch(r"lubsr6_hd_(clk)?buf_\d+", words[7]):
             return words[7]
     raise BenchError(f"no kit buffer drives {net} in {SEQUENCER}")
 
@@ -228,8 +228,15 @@ def control_deck(env, extra, rail):
     """Sequencer, rail, header, decoder and replica; the columns only as their loads."""
     netlist = env["SIGNOFF_NETLIST"]
     wires = top_wires()
-    read_edge = WAKE_EDGES[-1] + 3e-9
-    stop = read_edge + READ_HIGH + 3e-9
+
+    # Read 6 ns after the last wake edge, because at ss_0C_1v62 EN reaches
+    # en_q about 2 ns after that edge falls, and an earlier read edge would
+    # time en_q instead of CLK.
+    read_edge = WAKE_EDGES[-1] + 6e-9
+
+    # Run 6 ns past the falling edge, because at ss_0C_1v62 RDONE falls about
+    # 3 ns after it, PRE_N first and the replica reset after that.
+    stop = read_edge + READ_HIGH + 6e-9
     word_lines = " ".join(f"wl{row}" for row in range(WORDS - 1, -1, -1))
     out = deck_head("* lubsr6 model bench, control path", env, extra,
                     [SEQUENCER, ROOT / "spice/lubsr6_decoder.spice", ROOT / "spice/lubsr6_replica.spice"])
@@ -306,7 +313,7 @@ def sense_deck(env, extra, rail, timing):
     stop = sae_edge + 6e-9
     word_lines = " ".join(f"wl{row}" for row in range(WORDS - 1, -1, -1))
     out = deck_head("* lubsr6 model bench, sense amplifier and output latch", env, extra,
-                    [ROOT / "spice/lubsr6_decoder.spice", ROOT / "spice/lubsr6_replica.spice"])
+                    [SEQUENCER, ROOT / "spice/lubsr6_decoder.spice", ROOT / "spice/lubsr6_replica.spice"])
     out += [
         "* rows as in the macro, far row selected",
         "xhdr hdr_n vdd vdda lubsr6_header",
