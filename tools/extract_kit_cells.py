@@ -45,7 +45,7 @@ def magic_script(cells, mag_dir):
 
 def clean(text, cell):
     """The extracted subcircuit under its project name, without empty capacitors."""
-    out = []
+    out, capacitors = [], []
     for line in text.splitlines():
         words = line.split()
         if not words or words[0].startswith("*"):
@@ -53,14 +53,19 @@ def clean(text, cell):
         if words[0] == ".subckt":
             words[1] = project_name(cell)
         elif words[0] == ".ends":
-            words = [".ends", project_name(cell)]
+            continue
         elif words[0][0] in "cC":
-            if words[3] in ("0", "0f"):
-                continue
-            words = words[:4]
+            if words[3] not in ("0", "0f"):
+                capacitors.append(words[1:4])
+            continue
         out.append(" ".join(words))
     if not out or not out[0].startswith(".subckt"):
         raise RuntimeError(f"no subcircuit in the extraction of {cell}")
+
+    # Sort the capacitors, which Magic lists in a different order on each run
+    for number, (first, second, value) in enumerate(sorted(capacitors)):
+        out.append(f"C{number} {first} {second} {value}")
+    out.append(f".ends {project_name(cell)}")
     return out
 
 
