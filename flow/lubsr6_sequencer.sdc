@@ -20,6 +20,7 @@ set_load 0.040 [get_ports DLE]
 set_load 0.030 [get_ports WMODE]
 set_load 0.050 [get_ports HDR_N]
 set_load 0.020 [get_ports {A[*] BLEED_EN}]
+set_load 0.010 [get_ports REPLICA_OFF]
 set_load 0.010 [get_ports READY]
 
 # Derate

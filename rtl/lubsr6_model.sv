@@ -42,6 +42,7 @@ module lubsr6_model #(
   logic       sae;
   logic       hdr_n;
   logic       bleed_en;
+  logic       replica_off;
   logic       rdone = 1'b0;
 
   logic       wlen_n_late;
@@ -72,7 +73,8 @@ module lubsr6_model #(
     .SAE      (sae),
     .HDR_N    (hdr_n),
     .BLEED_EN (bleed_en),
-    .READY    (READY)
+    .READY    (READY),
+    .REPLICA_OFF (replica_off)
   );
 
   // Delay the sequencer outputs on the read path
@@ -85,9 +87,10 @@ module lubsr6_model #(
   assign #(T_WORD_LINE) word_line = ~wlen_n_late;
 
   // Replica column and detector
-  // RWL follows WLEN_N in writes as well, so RDONE rises in every access.
+  // RWL follows WLEN_N in reads only, so RDONE stays low in writes.
   always @(negedge wlen_n_late)
-    rdone <= #(T_REPLICA) 1'b1;
+    if (!replica_off)
+      rdone <= #(T_REPLICA) 1'b1;
 
   always @(negedge pre_n)
     rdone <= #(T_REPLICA_RESET) 1'b0;

@@ -17,7 +17,8 @@ module lubsr6_sequencer (
   output logic       SAE,
   output logic       HDR_N,
   output logic       BLEED_EN,
-  output logic       READY
+  output logic       READY,
+  output logic       REPLICA_OFF
 );
 
   logic       en_q;
@@ -78,6 +79,11 @@ module lubsr6_sequencer (
     end
 
   assign A = addr_q;
+
+  // Deselect the replica row in writes
+  // Only a read is timed by the replica bitline. The latched WE is steady
+  // while WLEN_N is low, as the latched address is.
+  assign REPLICA_OFF = we_q;
 
   // Word line, sense enable and write drivers
   assign wlen_n_core = ~(CLK & en_q & ~(RDONE & ~we_q));

@@ -7,7 +7,7 @@
 
 * control
 xseq CLK RESET_N SLEEP EN WE ADDR3 ADDR2 ADDR1 ADDR0 rdone a3 a2 a1 a0
-+ wlen_n wmode wden dle pre_n sae hdr_n bleed_en READY VDD VSS lubsr6_sequencer
++ wlen_n wmode wden dle pre_n sae hdr_n bleed_en READY replica_off VDD VSS lubsr6_sequencer
 
 * array supply and word-line rail
 xhdr hdr_n VDD vdda lubsr6_header
@@ -15,7 +15,7 @@ xrail VDD VSS bleed_en TRIM1 TRIM0 wmode vrail lubsr6_wl_rail
 
 * rows and replica
 xdec a3 a2 a1 a0 wlen_n vrail VDD VSS wl15 wl14 wl13 wl12 wl11 wl10 wl9 wl8 wl7 wl6 wl5 wl4 wl3 wl2 wl1 wl0 lubsr6_decoder
-xrep wlen_n pre_n rdone bleed_en vrail VDD vdda VSS lubsr6_replica
+xrep wlen_n replica_off pre_n rdone bleed_en vrail VDD vdda VSS lubsr6_replica
 
 * columns
 xcol0 wl15 wl14 wl13 wl12 wl11 wl10 wl9 wl8 wl7 wl6 wl5 wl4 wl3 wl2 wl1 wl0 DIN0 DOUT0 dle wden pre_n sae VDD vdda VSS lubsr6_column
@@ -40,5 +40,7 @@ xcol15 wl15 wl14 wl13 wl12 wl11 wl10 wl9 wl8 wl7 wl6 wl5 wl4 wl3 wl2 wl1 wl0 DIN
 * WLEN_N to the row drivers (about 40 um of met2), VRAIL along the decoder
 * (about 60 um of met2)
 cwire_wlen_n wlen_n VSS 5f
+* REPLICA_OFF beside WLEN_N to the replica row driver (about 40 um of met2)
+cwire_replica_off replica_off VSS 5f
 cwire_vrail vrail VSS 8f
 .ends lubsr6

@@ -1,11 +1,13 @@
 * lubsr6 replica column
 
-.subckt lubsr6_replica WLEN_N PRE_N RDONE BLEED_EN VRAIL VDD VDDA VSS
+.subckt lubsr6_replica WLEN_N REPLICA_OFF PRE_N RDONE BLEED_EN VRAIL VDD VDDA VSS
 
-* RWL from a copy of the row driver, always selected
+* RWL from a copy of the row driver, selected in reads only
 * A single inverter from WLEN_N ran ahead of the data word line once the
 * slice was extracted, and SAE fired with a few millivolts of split.
-xrow VSS VSS WLEN_N rwl VRAIL VDD VSS lubsr6_row_driver
+* REPLICA_OFF takes the place of one predecoded select, so RWL and RBL
+* stay idle in writes.
+xrow VSS REPLICA_OFF WLEN_N rwl VRAIL VDD VSS lubsr6_row_driver
 
 * RWL wire as the extracted data word line: 1.4 fF of capacitors on each WL
 * in build/extracted/lubsr6_column.spice, times 16 slices

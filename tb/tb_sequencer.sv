@@ -16,7 +16,7 @@ module tb_sequencer;
   logic [3:0] ADDR = 4'd0;
   logic       RDONE = 1'b0;
   logic [3:0] A;
-  logic       WLEN_N, WMODE, WDEN, DLE, PRE_N, SAE, HDR_N, BLEED_EN, READY;
+  logic       WLEN_N, WMODE, WDEN, DLE, PRE_N, SAE, HDR_N, BLEED_EN, READY, REPLICA_OFF;
 
   lubsr6_sequencer dut (.*);
 
@@ -143,6 +143,7 @@ module tb_sequencer;
     check(DLE === 1'b0 && WMODE === 1'b1 && WDEN === 1'b1 && PRE_N === 1'b1,
           "write: DLE low, WMODE, WDEN and PRE_N high");
     check(A === address, "write: A holds the latched address");
+    check(REPLICA_OFF === 1'b1, "write: replica row deselected");
     check(SAE === 1'b0, "write: SAE low");
     #(RDONE_DELAY + 1.0);
     check(RDONE === 1'b1, "write: replica stand-in raised RDONE");
@@ -175,6 +176,7 @@ module tb_sequencer;
     check(WLEN_N === 1'b0 && PRE_N === 1'b1, "read: word line on, precharge off");
     check(DLE === 1'b1 && WDEN === 1'b0 && WMODE === 1'b0, "read: write path idle");
     check(A === address, "read: A holds the latched address");
+    check(REPLICA_OFF === 1'b0, "read: replica row selected");
     check(SAE === 1'b0, "read: SAE waits for RDONE");
     #(RDONE_DELAY + 1.0);
     if (replica_answers) begin

@@ -23,7 +23,7 @@ module tb_sequencer_reset;
   logic [3:0] ADDR = 4'bx;
   logic       RDONE = 1'bx;
   logic [3:0] A;
-  logic       WLEN_N, WMODE, WDEN, DLE, PRE_N, SAE, HDR_N, BLEED_EN, READY;
+  logic       WLEN_N, WMODE, WDEN, DLE, PRE_N, SAE, HDR_N, BLEED_EN, READY, REPLICA_OFF;
 
   lubsr6_sequencer dut (.*);
 
@@ -48,11 +48,11 @@ module tb_sequencer_reset;
     #SAMPLE_STEP;
     samples++;
     // Reduce with XOR, which is X when any bit is X or Z
-    if ((^{A, WLEN_N, WMODE, WDEN, DLE, PRE_N, SAE, HDR_N, BLEED_EN, READY}) === 1'bx) begin
+    if ((^{A, WLEN_N, WMODE, WDEN, DLE, PRE_N, SAE, HDR_N, BLEED_EN, READY, REPLICA_OFF}) === 1'bx) begin
       unknown_outputs++;
       if (unknown_outputs <= REPORT_LIMIT)
-        $display("unknown output at %0.2f ns: A=%b WLEN_N=%b WMODE=%b WDEN=%b DLE=%b PRE_N=%b SAE=%b HDR_N=%b BLEED_EN=%b READY=%b",
-                 $realtime, A, WLEN_N, WMODE, WDEN, DLE, PRE_N, SAE, HDR_N, BLEED_EN, READY);
+        $display("unknown output at %0.2f ns: A=%b WLEN_N=%b WMODE=%b WDEN=%b DLE=%b PRE_N=%b SAE=%b HDR_N=%b BLEED_EN=%b READY=%b REPLICA_OFF=%b",
+                 $realtime, A, WLEN_N, WMODE, WDEN, DLE, PRE_N, SAE, HDR_N, BLEED_EN, READY, REPLICA_OFF);
     end
   end
 

@@ -236,11 +236,11 @@ def control_deck(env, extra, rail):
     out += [
         "* control blocks, connected as in the macro",
         "xseq clk reset_n sleep en we addr3 addr2 addr1 addr0 rdone a3 a2 a1 a0",
-        "+ wlen_n wmode wden dle pre_n sae hdr_n bleed_en ready vdd 0 lubsr6_sequencer",
+        "+ wlen_n wmode wden dle pre_n sae hdr_n bleed_en ready replica_off vdd 0 lubsr6_sequencer",
         "xhdr hdr_n vdd vdda lubsr6_header",
         "xrail vdd 0 bleed_en trim1 trim0 wmode vrail lubsr6_wl_rail",
         f"xdec a3 a2 a1 a0 wlen_n vrail vdd 0 {word_lines} lubsr6_decoder",
-        "xrep wlen_n pre_n rdone bleed_en vrail vdd vdda 0 lubsr6_replica",
+        "xrep wlen_n replica_off pre_n rdone bleed_en vrail vdd vdda 0 lubsr6_replica",
     ]
     for net, value in wires.items():
         out.append(f"cwire_{net} {net} 0 {value}")
@@ -312,7 +312,7 @@ def sense_deck(env, extra, rail, timing):
         "xhdr hdr_n vdd vdda lubsr6_header",
         "xrail vdd 0 bleed_en trim1 trim0 wmode vrail lubsr6_wl_rail",
         f"xdec a3 a2 a1 a0 wlen_n vrail vdd 0 {word_lines} lubsr6_decoder",
-        "xrep wlen_n pre_n rdone bleed_en vrail vdd vdda 0 lubsr6_replica",
+        "xrep wlen_n replica_off pre_n rdone bleed_en vrail vdd vdda 0 lubsr6_replica",
         "xrdone_load rdone 0 0 vdd vdd rdone_b sky130_fd_sc_hd__inv_1",
     ]
     for net, value in wires.items():
@@ -341,6 +341,7 @@ def sense_deck(env, extra, rail, timing):
         out.append(f"vsrc_{net} src_{net} 0 {source}")
     out += driven("dle", "{vdd}") + driven("wden", "0") + driven("din", "0")
     out += driven("hdr_n", "0") + driven("bleed_en", "{vdd}") + driven("wmode", "0")
+    out += driven("replica_off", "0")
     out += driven("trim1", "{vdd}") + driven("trim0", "0")
     for bit in range(4):
         out += driven(f"a{bit}", level((ROW >> bit) & 1))

@@ -43,7 +43,7 @@ xbrdone rdone_in 0 0 vbench vbench rdone sky130_fd_sc_hd__buf_2
 
 * Device under test
 xdut clk reset_n sleep en we addr3 addr2 addr1 addr0 rdone a3 a2 a1 a0 wlen_n wmode wden dle pre_n
-+ sae hdr_n bleed_en ready vdd_dut 0 lubsr6_sequencer
++ sae hdr_n bleed_en ready replica_off vdd_dut 0 lubsr6_sequencer
 
 * Output loads
 * 17 row-driver NOR inputs at about 2 fF each plus wire
@@ -69,6 +69,8 @@ chdr hdr_n 0 40f
 cbleed bleed_en 0 5f
 * bench input
 cready ready 0 5f
+* replica row driver input plus wire
+creplica_off replica_off 0 8f
 
 .tran 10p 300n
 .save v(vdd) v(clk) v(reset_n) v(rdone) v(wlen_n) v(pre_n) v(sae) v(dle) v(wden) v(wmode) v(a3)
