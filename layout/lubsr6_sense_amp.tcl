@@ -114,11 +114,11 @@ li_up 1.225 1.375
 rect metal1 1.225 1.215 2.00 1.535
 met1_up 2.00 1.375
 
-# input pair: fingers of 1.5 x 0.5 um across the slice, stacked up the cell
+# input pair: fingers of 1.5 x 0.25 um across the slice, stacked up the cell
 set pair_left 1.75
 set pair_right 3.25
 set terminal 0.30
-set gate_length 0.50
+set gate_length 0.25
 
 # Order the fingers A B | B A from the bottom in two strips, so that both
 # devices share one centroid. Split X_R between the strips so that X_L and
@@ -149,6 +149,8 @@ foreach strip $strips {
                 rect poly [expr {$pair_left - 0.13}] $y 3.95 [expr {$y + $gate_length}]
                 set x 3.75
             }
+            # Widen the poly around the contact, which a 0.25 um finger cannot enclose
+            rect poly [expr {$x - 0.135}] [expr {$middle - 0.165}] [expr {$x + 0.135}] [expr {$middle + 0.165}]
             cut pc $x $middle
             rect li [expr {$x - 0.085}] [expr {$middle - 0.165}] [expr {$x + 0.085}] [expr {$middle + 0.165}]
             cut mcon $x $middle

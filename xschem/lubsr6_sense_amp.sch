@@ -39,18 +39,18 @@ C {lab_pin.sym} 1860 180 0 0 {name=l14 sig_type=std_logic lab=RESETB}
 C {lab_pin.sym} 1900 210 0 1 {name=l15 sig_type=std_logic lab=SBLB}
 C {lab_pin.sym} 1900 180 0 1 {name=l16 sig_type=std_logic lab=VDD}
 T {restores the high side input before release; weak, long L} 1820 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 400 0 0 {name=MN1 L=0.5 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 400 0 0 {name=MN1 L=0.25 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 370 0 1 {name=l17 sig_type=std_logic lab=X_L}
 C {lab_pin.sym} 180 400 0 0 {name=l18 sig_type=std_logic lab=SBL}
 C {lab_pin.sym} 220 430 0 1 {name=l19 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 220 400 0 1 {name=l20 sig_type=std_logic lab=VSS}
-T {input pair: 1.5 um2 each, offset sigma about 7 mV} 140 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 760 400 0 0 {name=MN2 L=0.5 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {input pair: 0.75 um2 each, offset sigma about 9.3 mV} 140 450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 760 400 0 0 {name=MN2 L=0.25 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 780 370 0 1 {name=l21 sig_type=std_logic lab=X_R}
 C {lab_pin.sym} 740 400 0 0 {name=l22 sig_type=std_logic lab=SBLB}
 C {lab_pin.sym} 780 430 0 1 {name=l23 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 780 400 0 1 {name=l24 sig_type=std_logic lab=VSS}
-T {input pair: 1.5 um2 each, offset sigma about 7 mV} 700 450 0 0 0.2 0.2 {}
+T {input pair: 0.75 um2 each, offset sigma about 9.3 mV} 700 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1320 400 0 0 {name=MN0 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1340 370 0 1 {name=l25 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 1300 400 0 0 {name=l26 sig_type=std_logic lab=SAED}
