@@ -87,8 +87,8 @@ rail psd psc 0.535
 met1_up $vss_strap_x 0.535
 
 # tail device: gate across the slice, VSS below, TAIL above
-rect ndiff 1.50 1.00 3.50 1.75
-foreach x {1.75 2.25 2.75 3.25} {
+rect ndiff 2.00 1.00 3.00 1.75
+foreach x {2.25 2.75} {
     cut ndc $x 1.15
     cut ndc $x 1.60
 }

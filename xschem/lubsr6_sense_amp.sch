@@ -51,12 +51,12 @@ C {lab_pin.sym} 740 400 0 0 {name=l22 sig_type=std_logic lab=SBLB}
 C {lab_pin.sym} 780 430 0 1 {name=l23 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 780 400 0 1 {name=l24 sig_type=std_logic lab=VSS}
 T {input pair: 0.75 um2 each, offset sigma about 9.3 mV} 700 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1320 400 0 0 {name=MN0 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1320 400 0 0 {name=MN0 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1340 370 0 1 {name=l25 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 1300 400 0 0 {name=l26 sig_type=std_logic lab=SAED}
 C {lab_pin.sym} 1340 430 0 1 {name=l27 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1340 400 0 1 {name=l28 sig_type=std_logic lab=VSS}
-T {tail, fast turn-on} 1260 450 0 0 0.2 0.2 {}
+T {tail; W 1 is within 20 ps of W 2 at ss, with the split that SAE meets} 1260 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1880 400 0 0 {name=MND1 L=0.25 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1900 370 0 1 {name=l29 sig_type=std_logic lab=SAE_N}
 C {lab_pin.sym} 1860 400 0 0 {name=l30 sig_type=std_logic lab=SAE}
