@@ -27,18 +27,18 @@ C {lab_pin.sym} 740 180 0 0 {name=l6 sig_type=std_logic lab=SAE}
 C {lab_pin.sym} 780 210 0 1 {name=l7 sig_type=std_logic lab=SBLB}
 C {lab_pin.sym} 780 180 0 1 {name=l8 sig_type=std_logic lab=VDD}
 T {isolation: opens at SAE; small for little channel charge} 700 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1320 180 0 0 {name=MPR1 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1320 180 0 0 {name=MPR1 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1340 150 0 1 {name=l9 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1300 180 0 0 {name=l10 sig_type=std_logic lab=SETB}
 C {lab_pin.sym} 1340 210 0 1 {name=l11 sig_type=std_logic lab=SBL}
 C {lab_pin.sym} 1340 180 0 1 {name=l12 sig_type=std_logic lab=VDD}
-T {restores the high side input before release; weak, long L} 1260 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1880 180 0 0 {name=MPR2 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {restores the high side input before release; L 0.5 halves the gate charge that SETB moves} 1260 230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1880 180 0 0 {name=MPR2 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1900 150 0 1 {name=l13 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1860 180 0 0 {name=l14 sig_type=std_logic lab=RESETB}
 C {lab_pin.sym} 1900 210 0 1 {name=l15 sig_type=std_logic lab=SBLB}
 C {lab_pin.sym} 1900 180 0 1 {name=l16 sig_type=std_logic lab=VDD}
-T {restores the high side input before release; weak, long L} 1820 230 0 0 0.2 0.2 {}
+T {restores the high side input before release; L 0.5 halves the gate charge that SETB moves} 1820 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 400 0 0 {name=MN1 L=0.25 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 370 0 1 {name=l17 sig_type=std_logic lab=X_L}
 C {lab_pin.sym} 180 400 0 0 {name=l18 sig_type=std_logic lab=SBL}
