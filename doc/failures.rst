@@ -260,6 +260,15 @@ Kit models have no gate delay
    model compiles the sequencer with ``UNIT_DELAY`` empty and puts each
    stage's gate delay on the sequencer's output, once, as a parameter.
 
+Gating the wake counter's clock cost hold slack
+   The four flip-flops of the wake counter were clocked through
+   CLK | READY, so that they stop switching once READY is set. ``function``
+   at tt_27C_1v80 (slice extracted) went from 145.9 to 145.0 uA. The gated
+   flip-flops sit one gate later on the clock tree and raise the mean clock
+   arrival that the port budgets count from, so the flow bench's hold slack
+   at the fast Liberty corner went from 0.029 to 0.000 ns, on WLEN_N. The
+   counter stays on CLK.
+
 Layout
 ------
 
