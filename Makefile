@@ -24,7 +24,7 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(LEAVES)))
 
 SEQUENCER_PORTS := CLK RESET_N SLEEP EN WE ADDR3 ADDR2 ADDR1 ADDR0 RDONE \
-  A3 A2 A1 A0 WLEN_N WMODE WDEN DLE PRE_N SAE HDR_N BLEED_EN READY VDD VSS
+  A3 A2 A1 A0 WLEN_N WMODE WDEN DLE PRE_N SAE HDR_N BLEED_EN READY REPLICA_OFF VDD VSS
 KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 KIT_CELLS := build/kit/lubsr6_hd_cells.spice
 SEQUENCER_WIRES := flow/lubsr6_sequencer_wires.txt

@@ -279,6 +279,15 @@ The model bench timed en_q instead of CLK
    RDONE fell. The read edge now comes 6 ns after the last wake edge, and
    the deck runs 6 ns past the falling edge.
 
+Gating the wake counter's clock cost hold slack
+   The four flip-flops of the wake counter were clocked through
+   CLK | READY, so that they stop switching once READY is set. ``function``
+   at tt_27C_1v80 (slice extracted) went from 145.9 to 145.0 uA. The gated
+   flip-flops sit one gate later on the clock tree and raise the mean clock
+   arrival that the port budgets count from, so the flow bench's hold slack
+   at the fast Liberty corner went from 0.029 to 0.000 ns, on WLEN_N. The
+   counter stays on CLK.
+
 Layout
 ------
 
