@@ -13,12 +13,12 @@ C {opin.sym} -400 40 0 0 {name=p2 lab=RDONE}
 C {ipin.sym} -400 80 0 0 {name=p5 lab=EN}
 C {iopin.sym} -400 120 0 0 {name=p3 lab=VDD}
 C {iopin.sym} -400 160 0 0 {name=p4 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 200 180 0 0 {name=MP1 L=0.25 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 180 0 0 {name=MP1 L=0.35 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 150 0 1 {name=l1 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 180 180 0 0 {name=l2 sig_type=std_logic lab=RBL}
 C {lab_pin.sym} 220 210 0 1 {name=l3 sig_type=std_logic lab=RDONE}
 C {lab_pin.sym} 220 180 0 1 {name=l4 sig_type=std_logic lab=VDD}
-T {wide PMOS: trips early on the falling RBL} 140 230 0 0 0.2 0.2 {}
+T {wide low-Vt PMOS: trips after a small drop of RBL} 140 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 760 180 0 0 {name=MN1 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 780 150 0 1 {name=l5 sig_type=std_logic lab=RDONE}
 C {lab_pin.sym} 740 180 0 0 {name=l6 sig_type=std_logic lab=RBL}
