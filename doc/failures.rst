@@ -279,6 +279,34 @@ Kit models have no gate delay
    model compiles the sequencer with ``UNIT_DELAY`` empty and puts each
    stage's gate delay on the sequencer's output, once, as a parameter.
 
+Supply current over its limit with the kit cells as drawn
+   Once the sequencer's kit cells ran from their Magic extractions
+   (junction areas and the cells' own wiring) and the sequencer's nets and
+   the control nets outside the slice carried wire loads, ``function`` at
+   tt_27C_1v80 gave 161.9 uA against the 150 uA limit, where the kit's
+   plain netlists without wires gave 145.9 uA. A copy of the deck split by
+   cycle gave 133.6 uA over write cycles (119.9 before), 192.4 uA over
+   read cycles (173.2) and 23.8 uA awake with no access (17.5). ``read`` at
+   ss_0C_1v62 went from 4.97 to 5.41 ns. Not fixed yet: the current must
+   come down in the circuits, since the loads are the layout's.
+
+The model bench timed en_q instead of CLK
+   With the extracted kit cells, en_q settled about 2 ns after the last
+   short wake edge of the model bench's control deck fell, after the read
+   edge at ss_0C_1v62, and the control deck printed 0.75 ns from CLK to
+   WLEN_N where the macro read gave 0.54 ns. Its deck also stopped before
+   RDONE fell. The read edge now comes 6 ns after the last wake edge, and
+   the deck runs 6 ns past the falling edge.
+
+Gating the wake counter's clock cost hold slack
+   The four flip-flops of the wake counter were clocked through
+   CLK | READY, so that they stop switching once READY is set. ``function``
+   at tt_27C_1v80 (slice extracted) went from 145.9 to 145.0 uA. The gated
+   flip-flops sit one gate later on the clock tree and raise the mean clock
+   arrival that the port budgets count from, so the flow bench's hold slack
+   at the fast Liberty corner went from 0.029 to 0.000 ns, on WLEN_N. The
+   counter stays on CLK.
+
 Layout
 ------
 

@@ -87,8 +87,8 @@ rail psd psc 0.535
 met1_up $vss_strap_x 0.535
 
 # tail device: gate across the slice, VSS below, TAIL above
-rect ndiff 1.50 1.00 3.50 1.75
-foreach x {1.75 2.25 2.75 3.25} {
+rect ndiff 2.00 1.00 3.00 1.75
+foreach x {2.25 2.75} {
     cut ndc $x 1.15
     cut ndc $x 1.60
 }
@@ -114,11 +114,11 @@ li_up 1.225 1.375
 rect metal1 1.225 1.215 2.00 1.535
 met1_up 2.00 1.375
 
-# input pair: fingers of 1.5 x 0.5 um across the slice, stacked up the cell
+# input pair: fingers of 1.5 x 0.25 um across the slice, stacked up the cell
 set pair_left 1.75
 set pair_right 3.25
 set terminal 0.30
-set gate_length 0.50
+set gate_length 0.25
 
 # Order the fingers A B | B A from the bottom in two strips, so that both
 # devices share one centroid. Split X_R between the strips so that X_L and
@@ -149,6 +149,8 @@ foreach strip $strips {
                 rect poly [expr {$pair_left - 0.13}] $y 3.95 [expr {$y + $gate_length}]
                 set x 3.75
             }
+            # Widen the poly around the contact, which a 0.25 um finger cannot enclose
+            rect poly [expr {$x - 0.135}] [expr {$middle - 0.165}] [expr {$x + 0.135}] [expr {$middle + 0.165}]
             cut pc $x $middle
             rect li [expr {$x - 0.085}] [expr {$middle - 0.165}] [expr {$x + 0.085}] [expr {$middle + 0.165}]
             cut mcon $x $middle
@@ -368,8 +370,8 @@ rect pdiff 0.50 24.27 4.50 24.69
 foreach x {0.67 1.16 2.50 3.84 4.33} { terminal pdc $x 24.27 24.69 }
 gate 0.915 0.15 23.335 24.82
 gate 4.085 0.15 23.335 24.82
-rect poly 1.33 24.14 2.33 25.215
-rect poly 2.67 24.14 3.67 25.215
+rect poly 1.58 24.14 2.08 25.215
+rect poly 2.92 24.14 3.42 25.215
 gate_pad 0.915 23.50
 gate_pad 4.085 23.50
 

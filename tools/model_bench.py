@@ -118,11 +118,11 @@ def kit_extras(netlist, folder):
 
 
 def sequencer_driver(net):
-    """Kit buffer that drives a sequencer output, so that a bench can drive the net as the macro does."""
+    """Extracted kit buffer that drives a sequencer output, so that a bench can drive the net as the macro does."""
     for line in SEQUENCER.read_text().splitlines():
         words = line.split()
         if len(words) == 8 and words[0].startswith("X") and words[6] == net \
-                and re.fullmatch(r"sky130_fd_sc_hd__(clk)?buf_\d+", words[7]):
+                and re.fullmatch(r"lubsr6_hd_(clk)?buf_\d+", words[7]):
             return words[7]
     raise BenchError(f"no kit buffer drives {net} in {SEQUENCER}")
 
@@ -228,19 +228,26 @@ def control_deck(env, extra, rail):
     """Sequencer, rail, header, decoder and replica; the columns only as their loads."""
     netlist = env["SIGNOFF_NETLIST"]
     wires = top_wires()
-    read_edge = WAKE_EDGES[-1] + 3e-9
-    stop = read_edge + READ_HIGH + 3e-9
+
+    # Read 6 ns after the last wake edge, because at ss_0C_1v62 EN reaches
+    # en_q about 2 ns after that edge falls, and an earlier read edge would
+    # time en_q instead of CLK.
+    read_edge = WAKE_EDGES[-1] + 6e-9
+
+    # Run 6 ns past the falling edge, because at ss_0C_1v62 RDONE falls about
+    # 3 ns after it, PRE_N first and the replica reset after that.
+    stop = read_edge + READ_HIGH + 6e-9
     word_lines = " ".join(f"wl{row}" for row in range(WORDS - 1, -1, -1))
     out = deck_head("* lubsr6 model bench, control path", env, extra,
                     [SEQUENCER, ROOT / "spice/lubsr6_decoder.spice", ROOT / "spice/lubsr6_replica.spice"])
     out += [
         "* control blocks, connected as in the macro",
         "xseq clk reset_n sleep en we addr3 addr2 addr1 addr0 rdone a3 a2 a1 a0",
-        "+ wlen_n wmode wden dle pre_n sae hdr_n bleed_en ready vdd 0 lubsr6_sequencer",
+        "+ wlen_n wmode wden dle pre_n sae hdr_n bleed_en ready replica_off vdd 0 lubsr6_sequencer",
         "xhdr hdr_n vdd vdda lubsr6_header",
         "xrail vdd 0 bleed_en trim1 trim0 wmode vrail lubsr6_wl_rail",
         f"xdec a3 a2 a1 a0 wlen_n vrail vdd 0 {word_lines} lubsr6_decoder",
-        "xrep wlen_n pre_n rdone bleed_en vrail vdd vdda 0 lubsr6_replica",
+        "xrep wlen_n replica_off pre_n rdone bleed_en vrail vdd vdda 0 lubsr6_replica",
     ]
     for net, value in wires.items():
         out.append(f"cwire_{net} {net} 0 {value}")
@@ -306,13 +313,13 @@ def sense_deck(env, extra, rail, timing):
     stop = sae_edge + 6e-9
     word_lines = " ".join(f"wl{row}" for row in range(WORDS - 1, -1, -1))
     out = deck_head("* lubsr6 model bench, sense amplifier and output latch", env, extra,
-                    [ROOT / "spice/lubsr6_decoder.spice", ROOT / "spice/lubsr6_replica.spice"])
+                    [SEQUENCER, ROOT / "spice/lubsr6_decoder.spice", ROOT / "spice/lubsr6_replica.spice"])
     out += [
         "* rows as in the macro, far row selected",
         "xhdr hdr_n vdd vdda lubsr6_header",
         "xrail vdd 0 bleed_en trim1 trim0 wmode vrail lubsr6_wl_rail",
         f"xdec a3 a2 a1 a0 wlen_n vrail vdd 0 {word_lines} lubsr6_decoder",
-        "xrep wlen_n pre_n rdone bleed_en vrail vdd vdda 0 lubsr6_replica",
+        "xrep wlen_n replica_off pre_n rdone bleed_en vrail vdd vdda 0 lubsr6_replica",
         "xrdone_load rdone 0 0 vdd vdd rdone_b sky130_fd_sc_hd__inv_1",
     ]
     for net, value in wires.items():
@@ -341,6 +348,7 @@ def sense_deck(env, extra, rail, timing):
         out.append(f"vsrc_{net} src_{net} 0 {source}")
     out += driven("dle", "{vdd}") + driven("wden", "0") + driven("din", "0")
     out += driven("hdr_n", "0") + driven("bleed_en", "{vdd}") + driven("wmode", "0")
+    out += driven("replica_off", "0")
     out += driven("trim1", "{vdd}") + driven("trim0", "0")
     for bit in range(4):
         out += driven(f"a{bit}", level((ROW >> bit) & 1))
