@@ -5,34 +5,21 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 xhdr vdd vdd vdda lubsr6_header
 
-* one column with word lines low and floating bitlines, eight cells storing
-* 0 and eight storing 1. The low node of each is tied to VSS, where it sits
-* in hold anyway, so the states need no nodeset; m=8 keeps a DC sweep of the
-* array to seconds, and sharing one mismatch draw among eight cells only
+* array load: four groups of 68 cells with word lines low and floating
+* bitlines, half storing 0 and half 1. The low node of each cell is tied to
+* VSS, where it sits in hold anyway, so the states need no nodeset. m=34
+* keeps a DC sweep to seconds; sharing one mismatch draw among 34 cells only
 * widens the spread of VDDA.
-.subckt hold_column vdda vss
-xzero bl blb vss vdda vss vss qb_zero lubsr6_bitcell m=8
-xone bl blb vss vdda vss q_one vss lubsr6_bitcell m=8
+.subckt hold_group vdda vss
+xzero bl blb vss vdda vss vss qb_zero lubsr6_bitcell m=34
+xone bl blb vss vdda vss q_one vss lubsr6_bitcell m=34
 .ends
 
-* array of 16 data columns and the replica column on the same VDDA
-xcol0 vdda vss hold_column
-xcol1 vdda vss hold_column
-xcol2 vdda vss hold_column
-xcol3 vdda vss hold_column
-xcol4 vdda vss hold_column
-xcol5 vdda vss hold_column
-xcol6 vdda vss hold_column
-xcol7 vdda vss hold_column
-xcol8 vdda vss hold_column
-xcol9 vdda vss hold_column
-xcol10 vdda vss hold_column
-xcol11 vdda vss hold_column
-xcol12 vdda vss hold_column
-xcol13 vdda vss hold_column
-xcol14 vdda vss hold_column
-xcol15 vdda vss hold_column
-xreplica vdda vss hold_column
+* 16 data columns and the replica column, 272 cells, on the same VDDA
+xgroup0 vdda vss hold_group
+xgroup1 vdda vss hold_group
+xgroup2 vdda vss hold_group
+xgroup3 vdda vss hold_group
 * 272 cells at about 3 fF each of VDDA wiring and junction
 cvdda vdda 0 1p
 

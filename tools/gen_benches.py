@@ -172,14 +172,22 @@ def dout_states(word, kind):
     return lines
 
 
-def cell_states(words, kind):
-    """Preset every cell; the values only pick the side of each cell."""
-    lines = []
-    for row, word in enumerate(words):
-        for bit in range(BITS):
-            value = (word >> bit) & 1
-            q, qb = ("1.0", "0") if value else ("0", "1.0")
-            lines.append(f".{kind} v(xmacro.xcol{bit}.q{row})={q} v(xmacro.xcol{bit}.qb{row})={qb}")
+def dout_low_nodes(word):
+    """The low node of each DOUT latch for a given DOUT word."""
+    return [f"xmacro.xcol{bit}.{LATCH}{'_n' if (word >> bit) & 1 else ''}" for bit in range(BITS)]
+
+
+def cell_low_nodes(row, word):
+    """The low storage node of each cell of a row holding a given word."""
+    return [f"xmacro.xcol{bit}.{'qb' if (word >> bit) & 1 else 'q'}{row}" for bit in range(BITS)]
+
+
+def released_holds(nodes):
+    """Pull each node to 0 V through 1 mS in the operating point, released over the first nanosecond."""
+    lines = ["* A conductance that lets go by 1 ns, ahead of the first edge, settles the"]
+    lines.append("* operating point in the preset state far sooner than .ic does.")
+    for index, node in enumerate(nodes):
+        lines.append(f"bhold{index} {node} 0 i = v({node}) * 1m * max(0, 1 - time / 1n)")
     return lines
 
 
@@ -238,15 +246,6 @@ def gated_clock(bench, cycles, stopped=()):
     return "pwl(" + " ".join(points) + ")"
 
 
-def low_node_states(words, dout_word):
-    """Hold the low node of every cell and DOUT latch at 0 V; the operating point sets the rest."""
-    lines = []
-    for row, word in enumerate(words):
-        nodes = [f"v(xmacro.xcol{bit}.{'qb' if (word >> bit) & 1 else 'q'}{row})=0" for bit in range(BITS)]
-        lines.append(".ic " + " ".join(nodes))
-    nodes = [f"v(xmacro.xcol{bit}.{LATCH}{'_n' if (dout_word >> bit) & 1 else ''})=0" for bit in range(BITS)]
-    lines.append(".ic " + " ".join(nodes))
-    return lines
 
 
 def toggle_timing(bench, first_dout):
@@ -369,9 +368,9 @@ def read_bench():
     far, near = WORDS - 1, 0
     words = [checkerboard(address) for address in range(WORDS)]
 
-    # Read the far and the near row, preset by their low nodes. Presetting
-    # these 32 cells costs nothing in the operating point, where all 256
-    # made it slower than two write cycles.
+    # Read the far and the near row. Every row holds the checkerboard,
+    # preset by its low nodes through released holds, because the operating
+    # point settles faster with every cell preset than with 224 left to it.
     for cycle_index in range(4):
         bench.drive(cycle_index, 0)
     bench.drive(4, 1, 0, far)
@@ -387,12 +386,12 @@ def read_bench():
 
     clock = gated_clock(bench, 7)
     out = header(bench) + drivers(bench, clock)
-    out.append("* DOUT starts opposite to the first read, and every bit toggles on both reads")
-    out += dout_states(words[far] ^ 0xFFFF, "ic")
-    out.append("* the two rows read, by their low nodes")
-    for row in (far, near):
-        nodes = [f"v(xmacro.xcol{bit}.{'qb' if (words[row] >> bit) & 1 else 'q'}{row})=0" for bit in range(BITS)]
-        out.append(".ic " + " ".join(nodes))
+    out.append("* DOUT starts opposite to the first read, and every bit toggles on both reads;")
+    out.append("* every row holds its checkerboard word")
+    nodes = dout_low_nodes(words[far] ^ 0xFFFF)
+    for row in range(WORDS):
+        nodes += cell_low_nodes(row, words[row])
+    out += released_holds(nodes)
     out.append("")
     probes = ["xmacro.sae", "xmacro.pre_n", "xmacro.vrail", f"xmacro.wl{far}", f"xmacro.wl{near}"]
     for column in range(BITS):
@@ -482,7 +481,12 @@ def sleep_bench():
     out.append("* each cell and DOUT latch is held by .ic, so the operating point sets VDDA")
     out.append("* and the high nodes at the retention level of the corner. Forcing a high")
     out.append("* node instead pulls VDDA away from that level when the .ic lets go.")
-    out += low_node_states(words, words[0] ^ 0xFFFF)
+    nodes = []
+    for row, word in enumerate(words):
+        nodes += cell_low_nodes(row, word)
+    nodes += dout_low_nodes(words[0] ^ 0xFFFF)
+    out += [".ic " + " ".join(f"v({node})=0" for node in nodes[start:start + BITS])
+            for start in range(0, len(nodes), BITS)]
     out.append("")
     out += control_head(stop, SLEEP_PROBES)
     out.append(f"meas tran iavg avg i(vdd) from={ns(sleep_stop / 2)} to={ns(sleep_stop)}")
