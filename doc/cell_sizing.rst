@@ -111,13 +111,12 @@ mismatch sample come from the same draw. The read bench holds both
 bitlines at VDD. The hold bench first finds the VDDA that the header clamp
 sets for an array of 17 columns in its operating point, then sweeps the
 cell under test on a source at that level, so that the current of the
-forced node does not pull VDDA down. The array's cells are grouped by
-eight (m=8), which shares one mismatch draw among eight cells and so only
-widens the spread of VDDA.
+forced node does not pull VDDA down. The array is four groups of 68
+cells, each cell instance standing for 34 (m=34), which shares one
+mismatch draw among 34 cells and so only widens the spread of VDDA.
 
-The figures below come from ``signoff sim signoff/lubsr6.toml rsnm wsnm
-hsnm`` with 30 mismatch samples (schematic, 1.62 V, the fixed seeds of the
-CI run) on commit 4a44fe9. VWL is the word line that ``lubsr6_wl_rail``
+The figures below come from the 30-sample mismatch runs (schematic,
+1.62 V, fixed seeds) of the clean-clone ``.ci/run`` of commit 1d9dd54. VWL is the word line that ``lubsr6_wl_rail``
 gives at the mid trim code, and VDDA is the retention level that the
 header clamp sets. Both are the range over the 30 samples.
 
@@ -138,8 +137,8 @@ header clamp sets. Both are the range over the 30 samples.
      - 315.4
      - 1.321 to 1.348
      - 566.4
-     - 438.3
-     - 1.179 to 1.184
+     - 437.8
+     - 1.179 to 1.185
    * - ss_0C_1v62
      - 436.5
      - 19.6
@@ -154,15 +153,15 @@ header clamp sets. Both are the range over the 30 samples.
      - 238.4
      - 1.370 to 1.397
      - 563.5
-     - 493.4
-     - 1.293 to 1.300
+     - 492.8
+     - 1.289 to 1.302
    * - sf_0C_1v62
      - 294.6
      - 18.9
      - 237.9
      - 1.352 to 1.379
      - 537.9
-     - 322.8
+     - 322.5
      - 1.053 to 1.058
    * - fs_70C_1v62
      - 450.9
@@ -170,8 +169,8 @@ header clamp sets. Both are the range over the 30 samples.
      - 382.9
      - 1.302 to 1.328
      - 545.8
-     - 565.1
-     - 1.331 to 1.337
+     - 565.2
+     - 1.330 to 1.337
 
 The limits are 90 mV (read), 100 mV (write) and 120 mV (hold). All three
 margins are least at sf_0C_1v62, which also has the lowest VDDA in sleep.

@@ -11,9 +11,11 @@ with their margins and the runs that made them, its area and its energy.
 The figures come from these sources, and every table says which:
 
 - *extracted*: the whole macro in ngspice with its 16 data columns as the
-  column slice drawn in Magic and extracted with its wire capacitance, and
-  the other blocks (decoder, replica column, word-line rail, header,
-  sequencer in kit cells) as schematics with estimated wire loads;
+  column slice drawn in Magic and extracted with its wire capacitance, the
+  sequencer's kit cells as Magic extracts them from the kit's layouts with
+  the wire loads of its routed block, and the other blocks (decoder,
+  replica column, word-line rail, header) as schematics, every net between
+  blocks loaded with its wire estimated from the floorplan;
 - *schematic*: a bench of one block or of the cell, from its schematic;
 - *model*: the timed SystemVerilog model (``rtl/lubsr6_model.sv``), whose
   delays are simulated at the corner by the ``model`` bench;
@@ -90,8 +92,8 @@ does so at every write, 12.5 ns ahead of the next edge). No shorter setup
 or hold was simulated, and none is specified.
 
 A read opens the addressed word line on the underdriven rail VWL. A replica
-bitline of 16 cells, driven by a copy of the row driver, falls 16 times as
-fast as a data bitline. Its detector raises RDONE, which closes the word
+bitline of 16 cells, driven by a copy of the row driver that is selected in
+reads only, falls 16 times as fast as a data bitline. Its detector raises RDONE, which closes the word
 line and fires the 16 sense amplifiers. Each sense amplifier cuts its
 bitlines off with PMOS switches before its latch fires, and its output
 latch drives DOUT until the next read. A write opens the word line at full
@@ -169,9 +171,11 @@ Figures
 -------
 
 Every figure in this section comes from ``.ci/run`` on a clean clone of
-commit 71f17d8 (SIGNOFF PASS), unless it names another run. The curves
-come from ``make datasheet-runs`` on commit 4e47122, whose circuits,
-layout and benches are those of 71f17d8. The limits are
+commit 1d9dd54 (SIGNOFF OPEN, with ``idd`` the only failing row), unless it
+names another run. The curves of access time, retention current and trim
+levels come from ``make datasheet-runs`` on commit 4e47122, before the
+sequencer's kit cells carried their drawn parasitics and before the cuts
+in supply current, and were not run again. The limits are
 the specification's; the rows marked *own* are the project's. The margin is
 the distance from the worst figure to the limit.
 
@@ -193,15 +197,15 @@ the distance from the worst figure to the limit.
      - extracted
    * - t_access
      - 8 ns at 1.62 V
-     - 4.97 ns
-     - 3.03 ns
+     - 5.28 ns
+     - 2.72 ns
      - ss_0C_1v62
      - extracted
    * - t_access_mismatch
      - 8 ns, 10 samples
-     - 5.30 ns
-     - 2.70 ns
-     - ss_0C_1v62, sample 3
+     - 5.57 ns
+     - 2.43 ns
+     - ss_0C_1v62, sample 5
      - extracted
    * - read_errors_mismatch
      - 0, 10 samples
@@ -211,9 +215,8 @@ the distance from the worst figure to the limit.
      - extracted
    * - t_access_stretch (stretch)
      - 5 ns
-     - 4.97 ns at nominal devices, met; 5.30 ns in the mismatch samples,
-       missed
-     - 0.03 ns, nominal only
+     - 5.28 ns at nominal devices, 5.57 ns in the mismatch samples, missed
+     - none
      - ss_0C_1v62
      - extracted
    * - rsnm
@@ -230,26 +233,26 @@ the distance from the worst figure to the limit.
      - schematic, 30 samples
    * - hsnm
      - 120 mV, mean - 3 sigma
-     - 322.8 mV
-     - 202.8 mV
+     - 322.5 mV
+     - 202.5 mV
      - sf_0C_1v62
      - schematic, 30 samples
    * - i_retention
      - 400 nA
-     - 9.57 nA
-     - 390.4 nA
+     - 9.37 nA
+     - 390.6 nA
      - ff_70C_1v98
      - extracted
    * - i_retention_stretch (stretch)
      - 150 nA
-     - 9.57 nA
-     - 140.4 nA
+     - 9.37 nA
+     - 140.6 nA
      - ff_70C_1v98
      - extracted
    * - t_wake
      - 200 ns
-     - 128.8 ns at 40 MHz
-     - 71.2 ns
+     - 129.4 ns at 40 MHz
+     - 70.6 ns
      - ss_0C_1v62
      - extracted
    * - sleep_errors
@@ -260,14 +263,14 @@ the distance from the worst figure to the limit.
      - extracted
    * - idd
      - 150 uA at tt, 1.8 V
-     - 145.9 uA
-     - 4.1 uA
+     - 151.4 uA, missed
+     - -1.4 uA
      - tt_27C_1v80
      - extracted
    * - model_agreement
      - 15 %
-     - 1.70 %
-     - 13.3 %
+     - 0.52 %
+     - 14.5 %
      - fs_70C_1v62
      - model against extracted
    * - logic_bench
@@ -290,44 +293,44 @@ the distance from the worst figure to the limit.
      - OpenROAD
    * - flow_setup_slow, flow_hold_slow
      - 0 ns
-     - 0.142, 0.138 ns
+     - 0.142, 0.136 ns
      - same
      - ss_n40C_1v60 Liberty
      - OpenROAD
    * - flow_setup_fast, flow_hold_fast
      - 0 ns
-     - 0.721, 0.029 ns
+     - 0.721, 0.030 ns
      - same
      - ff_n40C_1v95 Liberty
      - OpenROAD
    * - model_access (own)
      - 8 ns at 1.62 V
-     - 4.80 ns
-     - 3.20 ns
+     - 5.11 ns
+     - 2.89 ns
      - ss_0C_1v62
      - model
    * - sa_offset_sigma (own)
      - 12 mV sigma
-     - 6.33 mV
-     - 5.67 mV
+     - 9.11 mV
+     - 2.89 mV
      - tt_27C_1v80, 30 samples
      - schematic
    * - sae_split (own)
      - 72 mV at 1.62 V
-     - 434.4 mV
-     - 362.4 mV
-     - ss_0C_1v62
+     - 573.5 mV
+     - 501.5 mV
+     - fs_70C_1v62
      - extracted
    * - sae_split_mismatch (own)
      - 72 mV, 10 samples
-     - 171.2 mV
-     - 99.2 mV
-     - ss_0C_1v62, sample 6
+     - 157.9 mV
+     - 85.9 mV
+     - ss_0C_1v62, sample 8
      - extracted
    * - bitline_kick (own)
      - 100 mV at 1.62 V
-     - 45.1 mV
-     - 54.9 mV
+     - 47.1 mV
+     - 52.9 mV
      - fs_70C_1v62
      - extracted
    * - rail_drop_mid (own)
@@ -344,8 +347,8 @@ the distance from the worst figure to the limit.
      - schematic
    * - column_read_time (own, slice alone)
      - 3.5 ns
-     - 2.88 ns
-     - 0.62 ns
+     - 2.90 ns
+     - 0.60 ns
      - ss_0C_1v62
      - extracted slice
 
@@ -368,40 +371,40 @@ it is compared with are of row 15 alone.
      - Transistors, row 15
      - Difference
    * - tt_27C_1v80
-     - 3.35 ns
-     - 617.9 mV
-     - 31.6 mV
-     - 3.31 ns
-     - 3.31 ns
-     - 0.01 %
+     - 3.62 ns
+     - 820.4 mV
+     - 42.3 mV
+     - 3.52 ns
+     - 3.54 ns
+     - 0.49 %
    * - ss_0C_1v62
-     - 4.97 ns
-     - 434.4 mV
-     - 30.3 mV
-     - 4.80 ns
-     - 4.79 ns
-     - 0.05 %
+     - 5.28 ns
+     - 646.9 mV
+     - 40.1 mV
+     - 5.11 ns
+     - 5.09 ns
+     - 0.33 %
    * - ff_70C_1v98
-     - 2.54 ns
-     - 845.7 mV
-     - 44.1 mV
-     - 2.48 ns
-     - 2.48 ns
+     - 2.74 ns
+     - 1012.1 mV
+     - 46.7 mV
+     - 2.66 ns
+     - 2.66 ns
      - 0.15 %
    * - sf_0C_1v62
-     - 3.81 ns
-     - 914.9 mV
-     - 32.6 mV
-     - 3.73 ns
-     - 3.74 ns
-     - 0.37 %
+     - 4.05 ns
+     - 1038.2 mV
+     - 42.1 mV
+     - 3.90 ns
+     - 3.89 ns
+     - 0.32 %
    * - fs_70C_1v62
-     - 3.13 ns
-     - 514.7 mV
-     - 45.1 mV
-     - 3.08 ns
-     - 3.03 ns
-     - 1.70 %
+     - 3.36 ns
+     - 573.5 mV
+     - 47.1 mV
+     - 3.31 ns
+     - 3.30 ns
+     - 0.52 %
 
 The model's access time is the sum of the delays along the self-timed
 path, each simulated on its own block at the corner by the ``model`` bench.
@@ -418,44 +421,44 @@ Where the nanoseconds go, at 1.62 V:
      - Sum
      - WLEN_N to word line
    * - tt_27C_1v80
-     - 0.273
-     - 1.225
-     - 0.459
-     - 1.355
-     - 3.312
-     - 0.823
+     - 0.434
+     - 1.168
+     - 0.580
+     - 1.339
+     - 3.521
+     - 0.815
    * - ss_0C_1v62
-     - 0.335
-     - 2.254
-     - 0.564
-     - 1.644
-     - 4.797
+     - 0.546
+     - 2.166
+     - 0.743
+     - 1.650
+     - 5.105
      - 1.384
    * - ff_70C_1v98
-     - 0.233
-     - 0.727
-     - 0.376
-     - 1.140
-     - 2.476
-     - 0.519
+     - 0.364
+     - 0.701
+     - 0.481
+     - 1.118
+     - 2.664
+     - 0.525
    * - sf_0C_1v62
-     - 0.288
-     - 1.432
-     - 0.542
-     - 1.469
-     - 3.731
-     - 1.091
+     - 0.439
+     - 1.375
+     - 0.642
+     - 1.445
+     - 3.901
+     - 1.089
    * - fs_70C_1v62
-     - 0.276
-     - 1.005
-     - 0.428
-     - 1.371
-     - 3.080
-     - 0.597
+     - 0.446
+     - 0.972
+     - 0.552
+     - 1.344
+     - 3.314
+     - 0.613
 
 All delays are in ns. The data word line runs in parallel with the
 replica and is not on the path; it must only open before the replica
-fires, and it opens 0.2 to 0.9 ns ahead.
+fires, and it opens 0.2 to 0.8 ns ahead.
 
 .. image:: plots/access_vs_supply.png
 
@@ -482,34 +485,34 @@ printed. All figures are extracted.
      - Wrong bits
    * - tt_27C_1v80
      - 1.357 V
-     - 2.91 nA
-     - 126.5 ns
+     - 3.01 nA
+     - 126.8 ns
      - 0
    * - ss_0C_1v62
      - 1.088 V
-     - 2.40 nA
-     - 128.8 ns
+     - 2.29 nA
+     - 129.4 ns
      - 0
    * - ff_70C_1v98
      - 1.652 V
-     - 9.57 nA
-     - 125.7 ns
+     - 9.37 nA
+     - 125.9 ns
      - 0
    * - sf_0C_1v62
      - 1.056 V
-     - 2.30 nA
-     - 127.7 ns
+     - 2.34 nA
+     - 128.2 ns
      - 0
    * - fs_70C_1v62
      - 1.335 V
-     - 6.91 nA
-     - 127.1 ns
+     - 6.72 nA
+     - 127.4 ns
      - 0
 
 The t_wake figures are at 40 MHz. READY rises on the fourth rising edge
 after SLEEP falls and the first access is taken at the fifth, so t_wake is
 at most five clock periods plus the access time. With the worst access
-time of the mismatch samples, 5.30 ns at ss_0C_1v62, t_wake stays within
+time of the mismatch samples, 5.57 ns at ss_0C_1v62, t_wake stays within
 200 ns for a clock period of up to 38.9 ns, that is a clock of 25.7 MHz or
 faster. A 25 MHz clock takes it past 200 ns.
 
@@ -536,32 +539,31 @@ figures are extracted.
      - Energy of an access
    * - tt_27C_1v80
      - 1.80 V
-     - 145.9 uA
-     - 6.56 pJ
+     - 151.4 uA
+     - 6.81 pJ
    * - ss_0C_1v62
-     - 1.62 V
-     - 122.4 uA
-     - 4.96 pJ
-   * - ff_70C_1v98
-     - 1.98 V
-     - 171.1 uA
-     - 8.47 pJ
-   * - sf_0C_1v62
-     - 1.62 V
-     - 125.7 uA
-     - 5.09 pJ
-   * - fs_70C_1v62
      - 1.62 V
      - 129.3 uA
      - 5.24 pJ
+   * - ff_70C_1v98
+     - 1.98 V
+     - 178.2 uA
+     - 8.82 pJ
+   * - sf_0C_1v62
+     - 1.62 V
+     - 131.3 uA
+     - 5.32 pJ
+   * - fs_70C_1v62
+     - 1.62 V
+     - 135.5 uA
+     - 5.49 pJ
 
 The energy of an access is the supply current times the supply over
-40 MHz, the mean of a write and a read. Measured by block once, outside CI,
-at tt_27C_1v80 (extracted), a write cycle draws 123.9 uA, 5.6 pJ, and a
-read cycle 165.9 uA, 7.5 pJ; the README lists the blocks. The current of
-cycles without an access was not measured; the word-line rail's bleed
-alone is 11.3 uA at the mid code at tt, 1.8 V (a DC run of the rail
-alone, outside CI, schematic).
+40 MHz, the mean of a write and a read. The row ``idd`` is missed by
+1.4 uA at tt_27C_1v80. The current of the present design was not split
+into write, read and idle cycles. The word-line rail's bleed alone is
+11.3 uA at the mid code at tt, 1.8 V (a DC run of the rail alone, outside
+CI, schematic), and it flows whenever the macro is awake.
 
 Cell margins
 ~~~~~~~~~~~~
@@ -570,9 +572,7 @@ Mean minus 3 sigma over 30 mismatch samples at 1.62 V, from the cell's
 schematic: the read margin with both bitlines held at VDD and the word line
 from the rail at the mid code through a row driver, the write margin with a
 row driver and a write driver, and the hold margin from DC sweeps at the
-VDDA that the header clamp sets under a full array. The figures come from
-``signoff sim signoff/lubsr6.toml rsnm wsnm hsnm`` with its fixed seeds on
-commit 4a44fe9, the benches and seeds of the CI run. All three margins are
+VDDA that the header clamp sets under a full array. All three margins are
 least at sf_0C_1v62; the read margin at ff_70C_1v98 is within 1 mV of it.
 
 .. list-table::
@@ -585,7 +585,7 @@ least at sf_0C_1v62; the read margin at ff_70C_1v98 is within 1 mV of it.
    * - tt_27C_1v80
      - 315.4 mV
      - 566.4 mV
-     - 438.3 mV
+     - 437.8 mV
    * - ss_0C_1v62
      - 377.7 mV
      - 563.5 mV
@@ -593,15 +593,15 @@ least at sf_0C_1v62; the read margin at ff_70C_1v98 is within 1 mV of it.
    * - ff_70C_1v98
      - 238.4 mV
      - 563.5 mV
-     - 493.4 mV
+     - 492.8 mV
    * - sf_0C_1v62
      - 237.9 mV
      - 537.9 mV
-     - 322.8 mV
+     - 322.5 mV
    * - fs_70C_1v62
      - 382.9 mV
      - 545.8 mV
-     - 565.1 mV
+     - 565.2 mV
 
 .. image:: plots/butterflies.png
 

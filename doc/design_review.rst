@@ -351,3 +351,10 @@ with the 16 columns as the extracted slice.
      - medium
      - Narrowest gap; bitlines at VDD; DC sweeps at clamped VDDA.
      - ``rsnm``, ``wsnm``, ``hsnm``; SNM tests.
+   * - R29
+     - Kit cells without their drawn parasitics and unloaded control nets
+       hid 16 uA of supply current (161.9 uA).
+     - high
+     - Extracted kit cells, wire loads; replica in reads, smaller sense
+       amplifier, low-Vt detector: 151.4 uA, still over.
+     - ``function`` (``idd``, pending).

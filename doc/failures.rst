@@ -62,10 +62,11 @@ The cell margins were overstated
    narrowest gap beyond the lobe that is left, the read bench holds both
    bitlines at VDD, and the hold bench sweeps in DC on a source set to the
    VDDA that the clamp gives the array. Mean minus 3 sigma at sf_0C_1v62
-   went from 409.7, 623.9 and 433.0 mV to 237.9, 537.9 and 322.8 mV. The
+   went from 409.7, 623.9 and 433.0 mV to 237.9, 537.9 and 322.5 mV. The
    first DC hold bench, with 272 separate array cells held by nodesets,
    took 10 to 19 minutes a run under signoff's HSPICE-compatible mode; the
-   array's low nodes are now tied to VSS and its cells grouped by eight.
+   array's low nodes are now tied to VSS and its cells grouped by 34
+   (m=34), which gives VDDA within 0.1 mV in 3 s a run.
 
 The rail bench gave one drop for every trim code
    The first ``rail`` bench kept the supply in a ``let`` vector, which lived
@@ -287,8 +288,27 @@ Supply current over its limit with the kit cells as drawn
    plain netlists without wires gave 145.9 uA. A copy of the deck split by
    cycle gave 133.6 uA over write cycles (119.9 before), 192.4 uA over
    read cycles (173.2) and 23.8 uA awake with no access (17.5). ``read`` at
-   ss_0C_1v62 went from 4.97 to 5.41 ns. Not fixed yet: the current must
-   come down in the circuits, since the loads are the layout's.
+   ss_0C_1v62 went from 4.97 to 5.41 ns. The loads are the layout's, so
+   the current had to come down in the circuits. Three cuts were kept, each
+   measured with ``function`` at tt_27C_1v80:
+
+   - The replica row fires in reads only. The sequencer's latched WE
+     (REPLICA_OFF) deselects the replica's row-driver copy in writes,
+     because RDONE times reads alone (about 3.8 uA).
+   - The sense amplifier's input pair went to L 0.25, its tail to W 1 and
+     its input restores to L 0.5, in schematic and layout (about 4.8 uA,
+     95 against 122 fC a read in a split of the amplifier alone). Its
+     offset sigma rose from 6.33 to 9.11 mV, inside the 12 mV row.
+   - The replica detector's PMOS went to low threshold (pfet_01v8_lvt,
+     W 3, L 0.35), so RDONE rises after a smaller drop of RBL and the word
+     line closes sooner (1.3 uA, and 95 ps off ``t_access`` at ss).
+
+   With all three and the loads, ``idd`` is 151.4 uA, still 1.4 uA over
+   the limit, and stays listed in signoff/pending. The gating of the wake
+   counter's clock (below) was left out. The next cut lies in the sense
+   amplifier's layout, whose SAED wire carries 9.25 fF per slice (about
+   5 uA), and in the split at SAE, still 0.57 to 1.04 V at 1.62 V because
+   SAE follows RDONE through the sequencer.
 
 The model bench timed en_q instead of CLK
    With the extracted kit cells, en_q settled about 2 ns after the last
@@ -362,3 +382,17 @@ Sense amplifier contacts and spacing
    broke the mcon spacing, and latch gate end caps came 0.145 um from the
    pair's dummy. The pads were moved, the rail contacts pulled in, mcons
    put on every other contact and the tail device compacted.
+
+CI over its CPU budget
+   On the machine of this run the clean-clone ``.ci/run`` took 229.1
+   core-minutes (commit c58d514) and then 246.4 (commit 1d9dd54), over the
+   180 allowed. The design of commit 50abe01, which had run CI in 156.9
+   core-minutes on an earlier machine, runs its ``function`` bench at
+   tt_27C_1v80 in 843 s of CPU here, against 620 to 740 s there, and the
+   extracted kit cells add about 14 % to a ``function`` run. Eight macro
+   runs side by side slow each other: ``function`` at tt_27C_1v80 took
+   962 s alone with three other runs and 1000 to 1166 s in CI. The read
+   bench's released holds (67 against 98 s alone) and the grouped hold
+   bench (3 against 7 s) were kept; holds gave no gain in ``function`` and
+   ``sleep``, and grounding the kit cells' coupling capacitors made
+   ``function`` no faster.

@@ -8,7 +8,8 @@ bitline ends each read word line. In sleep a PMOS header opens and a diode
 clamp holds the array supply VDDA at its retention level. One data column
 is drawn in Magic and runs extracted in every macro simulation, the
 sequencer is synthesised to sky130_fd_sc_hd and routed by the stock
-OpenROAD flow, and a timed SystemVerilog model of the whole macro
+OpenROAD flow, its kit cells simulated as Magic extracts them from the
+kit's layouts, and a timed SystemVerilog model of the whole macro
 (`rtl/lubsr6_model.sv`) takes its delays from block simulations at each
 corner. `doc/datasheet.rst` is the datasheet.
 
@@ -40,74 +41,87 @@ corner. `doc/datasheet.rst` is the datasheet.
 
 ## Results
 
-Every figure below comes from `.ci/run` on a clean clone of commit 71f17d8,
-which ended SIGNOFF PASS for both configurations. In every macro bench
-(`function`, `read`, `sleep` and the reference read of `model`) the 16
-data columns are the drawn slice as Magic extracted it, with its wire
-capacitance, and the decoder, replica column, word-line rail, header and
-sequencer are schematics with estimated wire loads: that is "extracted"
-below. signoff's own table prints these rows as met "on the schematic",
-because most blocks of the deck are schematics; the netlist that it
-simulates holds `lubsr6_column` as extracted by Magic. The cell, rail and
-sense-amplifier benches simulate one block from its schematic. Each
-figure is the worst over the corners and mismatch samples of its row, and
-the limits are the specification's.
+Every figure below comes from `.ci/run` on a clean clone of commit 1d9dd54,
+which ended SIGNOFF OPEN for lubsr6, with `idd` the only failing row and
+listed in `signoff/pending`, and SIGNOFF PASS for the slice. In every
+macro bench (`function`, `read`, `sleep` and the reference read of `model`)
+the 16 data columns are the drawn slice as Magic extracted it, with its
+wire capacitance, the sequencer's kit cells are Magic's extractions of the
+kit's layouts with the wire loads of the routed block, and the decoder,
+replica column, word-line rail and header are schematics, with every net
+between blocks loaded by its estimated wire: that is "extracted" below.
+signoff's own table prints these rows as "on the schematic", because most
+blocks of the deck are schematics. The cell, rail and sense-amplifier
+benches simulate one block from its schematic. Each figure is the worst
+over the corners and mismatch samples of its row, and the limits are the
+specification's.
 
 | Row | Limit | Figure | Worst at | From | Status |
 |---|---|---|---|---|---|
 | function_typical | 0 wrong bits | 0 | tt_27C_1v80 | extracted | met |
 | function | 0 wrong bits | 0 at all five corners | | extracted | met |
-| t_access | 8 ns at 1.62 V | 4.97 ns | ss_0C_1v62 | extracted | met |
-| t_access_mismatch | 8 ns, 10 samples | 5.30 ns | ss_0C_1v62 | extracted | met |
+| t_access | 8 ns at 1.62 V | 5.28 ns | ss_0C_1v62 | extracted | met |
+| t_access_mismatch | 8 ns, 10 samples | 5.57 ns | ss_0C_1v62 | extracted | met |
 | read_errors_mismatch | 0, 10 samples | 0 in 30 runs | | extracted | met |
-| t_access_stretch | 5 ns | 4.97 ns at nominal devices; 5.30 ns in the mismatch samples | ss_0C_1v62 | extracted | stretch, met at nominal devices only, missed in the mismatch samples |
+| t_access_stretch | 5 ns | 5.28 ns at nominal devices, 5.57 ns in the mismatch samples | ss_0C_1v62 | extracted | stretch, missed |
 | rsnm | 90 mV, mean - 3 sigma | 237.9 mV | sf_0C_1v62 | schematic | met |
 | wsnm | 100 mV, mean - 3 sigma | 537.9 mV | sf_0C_1v62 | schematic | met |
-| hsnm | 120 mV, mean - 3 sigma | 322.8 mV | sf_0C_1v62 | schematic | met |
-| i_retention | 400 nA | 9.57 nA, settled | ff_70C_1v98 | extracted | met |
-| i_retention_stretch | 150 nA | 9.57 nA | ff_70C_1v98 | extracted | stretch, met |
-| t_wake | 200 ns | 128.8 ns at 40 MHz (within 200 ns down to 25.7 MHz) | ss_0C_1v62 | extracted | met |
+| hsnm | 120 mV, mean - 3 sigma | 322.5 mV | sf_0C_1v62 | schematic | met |
+| i_retention | 400 nA | 9.37 nA, settled | ff_70C_1v98 | extracted | met |
+| i_retention_stretch | 150 nA | 9.37 nA | ff_70C_1v98 | extracted | stretch, met |
+| t_wake | 200 ns | 129.4 ns at 40 MHz (within 200 ns down to 25.7 MHz) | ss_0C_1v62 | extracted | met |
 | sleep_errors | 0 wrong bits | 0 | | extracted | met |
-| idd | 150 uA at tt, 1.8 V | 145.9 uA | tt_27C_1v80 | extracted | met |
-| model_agreement | 15 % | 1.70 % | fs_70C_1v62 | model against extracted | met |
+| idd | 150 uA at tt, 1.8 V | 151.4 uA | tt_27C_1v80 | extracted | missed, pending |
+| model_agreement | 15 % | 0.52 % | fs_70C_1v62 | model against extracted | met |
 | logic_bench | 0 failed checks | 0 on the RTL and the gates | | Icarus, model | met |
 | logic_reset | 0 unknown outputs | 0 on the RTL and the gates | | Icarus | met |
 | flow_drc | 0 violations | 0 | | OpenROAD | met |
-| flow_setup_slow, flow_hold_slow | no negative slack | 0.142, 0.138 ns | ss_n40C_1v60 Liberty | OpenROAD | met |
-| flow_setup_fast, flow_hold_fast | no negative slack | 0.721, 0.029 ns | ff_n40C_1v95 Liberty | OpenROAD | met |
-| model_access | 8 ns at 1.62 V | 4.80 ns | ss_0C_1v62 | model | met |
-| sa_offset_sigma | 12 mV sigma, 30 samples | 6.33 mV | tt_27C_1v80 | schematic | met |
-| sae_split | 72 mV at 1.62 V | 434.4 mV | ss_0C_1v62 | extracted | met |
-| sae_split_mismatch | 72 mV, 10 samples | 171.2 mV | ss_0C_1v62 | extracted | met |
-| bitline_kick | 100 mV at 1.62 V | 45.1 mV | fs_70C_1v62 | extracted | met |
+| flow_setup_slow, flow_hold_slow | no negative slack | 0.142, 0.136 ns | ss_n40C_1v60 Liberty | OpenROAD | met |
+| flow_setup_fast, flow_hold_fast | no negative slack | 0.721, 0.030 ns | ff_n40C_1v95 Liberty | OpenROAD | met |
+| model_access | 8 ns at 1.62 V | 5.11 ns | ss_0C_1v62 | model | met |
+| sa_offset_sigma | 12 mV sigma, 30 samples | 9.11 mV | tt_27C_1v80 | schematic | met |
+| sae_split | 72 mV at 1.62 V | 573.5 mV | fs_70C_1v62 | extracted | met |
+| sae_split_mismatch | 72 mV, 10 samples | 157.9 mV | ss_0C_1v62 | extracted | met |
+| bitline_kick | 100 mV at 1.62 V | 47.1 mV | fs_70C_1v62 | extracted | met |
 | rail_drop_mid | 150 to 400 mV | 255.2 to 324.6 mV | sf_0C_1v62, ss_0C_1v62 | schematic | met |
 | rail_trim_order | 0 steps out of order | 0 | | schematic | met |
-| column_read_time (slice) | 3.5 ns | 2.88 ns | ss_0C_1v62 | extracted slice alone | met |
+| column_read_time (slice) | 3.5 ns | 2.90 ns | ss_0C_1v62 | extracted slice alone | met |
+
+`idd` misses its limit by 1.4 uA. The sequencer's kit cells, simulated as
+drawn, and the wire loads of the nets outside the slice added 16 uA, and
+three cuts in the read path took back 10.5 uA (see `doc/failures.rst`).
 
 The rows from `model_access` down are the project's own. They hold the
 model's access time, the sense amplifier's offset against the bitline split
 at SAE, the kick of the sense amplifier on the bitlines, and the underdrive
 rail's level and trim order. `model_agreement` compares the model with the
-bench's own short read of row 15 (4.79 ns of transistor access at
+bench's own short read of row 15 (5.09 ns of transistor access at
 ss_0C_1v62), while `t_access` takes the worst of a read of row 15 and one
-of row 0 (4.97 ns). `doc/datasheet.rst` gives the figures at every corner.
+of row 0 (5.28 ns). `doc/datasheet.rst` gives the figures at every corner.
 
 The four planted faults are caught in the same run:
 
 | Fault | Patch on | Caught by |
 |---|---|---|
 | wl_rail_trim_swapped | `xschem/lubsr6_wl_rail.sch`, trim bits exchanged | `rail_trim_order`: 1 step out of order at every corner |
-| replica_word_line_overloaded | `spice/lubsr6_replica.spice`, replica word line loaded with 140 fF | `model_access`: 10.18 ns at ss_0C_1v62 |
+| replica_word_line_overloaded | `spice/lubsr6_replica.spice`, replica word line loaded with 140 fF | `model_access`: 10.31 ns at ss_0C_1v62 |
 | sequencer_sae_without_rdone | `rtl/lubsr6_sequencer.sv`, SAE without RDONE | `logic_bench`: 5783 failed checks |
 | column_blb_via_missing | `layout/lubsr6_write_driver.tcl`, BLB pull-down contact and via left out | LVS of `lubsr6_column` |
 
-### Supply current and retention current by block
+### Supply current by block on an earlier design
 
-Measured once, outside CI, on commit 4e47122, with copies of the `read`
-and `sleep` decks that give each block its own 0 V source in the supply
-(slice extracted). The supply current is averaged over one write cycle
-and one read cycle at tt_27C_1v80, 1.8 V, 40 MHz; the retention current
-over the settled sleep window at ff_70C_1v98.
+The supply current of the present design was not split by block or by
+cycle; `idd` above is its mean over the alternating pass.
+
+The split by block below was measured once, outside CI, on commit 4e47122,
+before the sequencer's kit cells carried their drawn parasitics, before
+the wire loads outside the slice and before the cuts in the read path. It
+was not run again, so it shows where the current went then, not the
+present figures. Copies of the `read` and `sleep` decks gave each block its
+own 0 V source in the supply (slice extracted). The supply current is
+averaged over one write cycle and one read cycle at tt_27C_1v80, 1.8 V,
+40 MHz, and the retention current over the settled sleep window at
+ff_70C_1v98.
 
 | Block | Write cycle | Read cycle | Sleep, ff_70C_1v98 |
 |---|---|---|---|
@@ -119,11 +133,8 @@ over the settled sleep window at ff_70C_1v98.
 | header, array cells (VDDA) | 3.3 uA | 0.0 uA | 2.29 nA |
 | total | 123.9 uA | 165.9 uA | 9.58 nA |
 
-The mean of the two cycles, 144.9 uA, is within 1 uA of `idd` in the CI
-run. In a read the 16 sense amplifiers take about 100 uA, spread over
-their SAE delay, the reset of their latch nodes, their set and reset
-drivers and their output latches. In sleep both VRAIL switches are open
-and VRAIL floats, so the word-line rail no longer feeds the row drivers.
+In sleep both VRAIL switches are open and VRAIL floats, so the word-line
+rail no longer feeds the row drivers.
 
 ### Column slice
 
@@ -156,7 +167,9 @@ and ff_0C_1v98), a nominal read SNM of 358.6 mV (ff_70C_1v62), a read
 access of 4.97 ns (ss_0C_1v62), a kick of 67.9 mV at 1.98 V (ff_70C_1v98
 with the passives high) and a retention current of 9.57 nA (the same
 corner). The passive corners moved nothing, because the macro has no kit
-resistor or capacitor.
+resistor or capacitor. These crossings predate the corrected SNM benches,
+the extracted kit cells of the sequencer and the cuts in supply current,
+and were not run again.
 
 ## Set-up
 
@@ -177,19 +190,20 @@ in `signoff/`, then prints `signoff/pending`. The last line of `signoff run`
 is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 every failing item stands in `signoff/pending`, which CI prints.
 
-On a clean clone with an empty HOME, `.ci/run` of commit 71f17d8 took
-1530 s (26 minutes) on this machine's 8 cores on 2026-12-25, and
-174.4 core-minutes (user 10069 s plus sys 395 s). That is within the 180
-core-minutes that CI allows for, so on a 2-core machine it would take about
-87 minutes of the 120 that CI allows. The run of commit 4fb559f, which
-added the datasheet and its curves, gave the same figures in 1505 s and
-170.8 core-minutes (user 9799 s plus sys 448 s), and the run of commit
-5009261 in 1534 s and 173.5 core-minutes (user 9998 s plus sys 412 s). Of the simulations, `function` (five
-runs, about 11 minutes each) takes about a third, `read` (35 runs with the
-mismatch samples, under a minute each) a sixth, and `hsnm`, `sleep`,
-`rsnm` and `wsnm` most of the rest. A macro run holds about 2.7 GB with the
-extracted slice, so eight side by side hold about 21.5 GB, and nothing else
-may simulate while CI runs.
+On a clean clone with an empty HOME, `.ci/run` of commit 1d9dd54 took
+2243 s (37 minutes) on this machine's 8 cores on 2026-12-26, and
+246.4 core-minutes (user 14435 s plus sys 349 s). That is over the 180
+core-minutes that CI allows for, and on a 2-core machine it would take
+about 123 minutes, past the 120 that CI allows. The run of commit c58d514,
+the same design before the read and hold benches were made cheaper, took
+2043 s and 229.1 core-minutes. On this machine the design of commit
+50abe01, whose CI took 156.9 core-minutes on an earlier machine, runs its
+`function` bench in 843 s of CPU against 620 to 740 s there. Of the
+simulations, `function` (five runs, 16 to 19 minutes each) takes more than
+a third, `read` (35 runs with the mismatch samples, about 1.5 minutes
+each) a fifth, and `sleep`, the SNM benches and `model` most of the rest.
+A macro run holds about 2.7 GB with the extracted slice, so eight side by
+side hold about 21.5 GB, and nothing else may simulate while CI runs.
 
 | Target | What it does |
 |---|---|
@@ -201,6 +215,7 @@ may simulate while CI runs.
 | `make crossings` | each block's shortest bench at the corner crossings (`doc/results/crossings.md`) |
 | `make datasheet-runs` | the sweeps behind the datasheet's curves, about 40 core-minutes (`doc/results/`) |
 | `make datasheet-plots` | the datasheet's curves from the recorded sweeps (`doc/plots/`) |
+| `make flow-wires` | the sequencer's wire table (`flow/lubsr6_sequencer_wires.txt`) from the routed flow |
 | `make gamma` | the cell's Gamma sweep at tt, 1.62 V (`doc/results/gamma_tt_1v62.csv`, `doc/plots/gamma.png`) |
 | `make wl_rail_sweep` | DC sweep of the four trim codes at tt (`doc/results/wl_rail_trim_tt.csv`) |
 
