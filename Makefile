@@ -17,6 +17,9 @@ export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 SIGNOFF ?= signoff
+# parallel runs of signoff run; eight macro runs side by side slow each other
+# through memory bandwidth, so four use less CPU time in all
+SIGNOFF_JOBS ?= 4
 CONFIG := signoff/lubsr6.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -115,7 +118,7 @@ pytest:
 signoff: all
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
-	  $(SIGNOFF) run $$config || status=1; \
+	  $(SIGNOFF) run -j $(SIGNOFF_JOBS) $$config || status=1; \
 	done; exit $$status
 
 test: all logic pytest signoff
