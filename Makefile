@@ -17,8 +17,8 @@ export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 SIGNOFF ?= signoff
-# parallel runs of signoff run; eight macro runs side by side slow each other
-# through memory bandwidth, so four use less CPU time in all
+# parallel runs of signoff run; eight macro runs side by side slow each other,
+# so four use less CPU time in all
 SIGNOFF_JOBS ?= 4
 CONFIG := signoff/lubsr6.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

@@ -395,4 +395,6 @@ CI over its CPU budget
    bench's released holds (67 against 98 s alone) and the grouped hold
    bench (3 against 7 s) were kept; holds gave no gain in ``function`` and
    ``sleep``, and grounding the kit cells' coupling capacitors made
-   ``function`` no faster.
+   ``function`` no faster. With ``make signoff`` running four simulations
+   at a time, the same design took 191.2 core-minutes and 3302 s (commit
+   8ca6594), still over the 180 allowed.

@@ -190,20 +190,22 @@ in `signoff/`, then prints `signoff/pending`. The last line of `signoff run`
 is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 every failing item stands in `signoff/pending`, which CI prints.
 
-On a clean clone with an empty HOME, `.ci/run` of commit 1d9dd54 took
-2243 s (37 minutes) on this machine's 8 cores on 2026-12-26, and
-246.4 core-minutes (user 14435 s plus sys 349 s). That is over the 180
-core-minutes that CI allows for, and on a 2-core machine it would take
-about 123 minutes, past the 120 that CI allows. The run of commit c58d514,
-the same design before the read and hold benches were made cheaper, took
-2043 s and 229.1 core-minutes. On this machine the design of commit
-50abe01, whose CI took 156.9 core-minutes on an earlier machine, runs its
-`function` bench in 843 s of CPU against 620 to 740 s there. Of the
-simulations, `function` (five runs, 16 to 19 minutes each) takes more than
-a third, `read` (35 runs with the mismatch samples, about 1.5 minutes
-each) a fifth, and `sleep`, the SNM benches and `model` most of the rest.
-A macro run holds about 2.7 GB with the extracted slice, so eight side by
-side hold about 21.5 GB, and nothing else may simulate while CI runs.
+On a clean clone with an empty HOME, `.ci/run` of commit 8ca6594 took
+3302 s (55 minutes) on this machine's 8 cores on 2026-12-26, and
+191.2 core-minutes (user 11202 s plus sys 268 s). That is over
+the 180 core-minutes that CI allows for, so on a 2-core machine it would
+take about 96 minutes of the 120 that CI allows. `make signoff` runs
+four simulations at a time (`SIGNOFF_JOBS`), because eight side by side
+slowed each other: the same design (commit 1d9dd54) took 2243 s and
+246.4 core-minutes with eight, and commit c58d514, before the read and
+hold benches were made cheaper, 2043 s and 229.1. On this machine the
+design of commit 50abe01, whose CI took 156.9 core-minutes on an earlier
+machine, runs its `function` bench in 843 s of CPU against 620 to 740 s
+there. Of the simulations, `function` (five runs, 15 to 17 minutes each)
+takes more than a third, `read` (35 runs with the mismatch samples, about
+1.5 minutes each) a fifth, and `sleep`, the SNM benches and `model` most
+of the rest. A macro run holds about 2.7 GB with the extracted slice, and
+nothing else may simulate while CI runs.
 
 | Target | What it does |
 |---|---|
