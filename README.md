@@ -193,7 +193,7 @@ every failing item stands in `signoff/pending`, which CI prints.
 On a clean clone with an empty HOME, `.ci/run` of commit 8ca6594 took
 3302 s (55 minutes) on this machine's 8 cores on 2026-12-26, and
 191.2 core-minutes (user 11202 s plus sys 268 s). That is over
-the 180 core-minutes that CI allows for, so on a 2-core machine it would
+the 180 core-minutes that CI allows for; on a 2-core machine it would
 take about 96 minutes of the 120 that CI allows. `make signoff` runs
 four simulations at a time (`SIGNOFF_JOBS`), because eight side by side
 slowed each other: the same design (commit 1d9dd54) took 2243 s and
