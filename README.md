@@ -148,7 +148,8 @@ LVS, extraction, its row and its layout fault. The extracted slice carries
 2.7 fF on SAE. The replica column's bitlines are loaded with the same
 15.3 and 15.2 fF, and its word line with 22.4 fF, sixteen times the word
 line of one slice, all summed from the capacitors of the extracted netlist
-(`signoff extract signoff/lubsr6_column.toml lubsr6_column`).
+(`signoff extract signoff/lubsr6_column.toml lubsr6_column`, rerun on
+commit b6a1f03 with the resized sense amplifier, which gave the same sums).
 
 ![column slice](doc/plots/lubsr6_column.png)
 
