@@ -6,6 +6,9 @@ import pathlib
 import re
 import sys
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+from yosys_to_spice import spice_name  # noqa: E402
+
 
 def say(message):
     print(f"flow_wires: {message}", flush=True)
@@ -17,8 +20,8 @@ def spice_net(name, ports):
     match = re.fullmatch(r"(\w+)\[(\d+)\]", name)
     if match:
         base, bit = match.groups()
-        return f"{base}{bit}" if base in ports else f"{base}_{bit}"
-    return re.sub(r"[^A-Za-z0-9_]", "_", name)
+        return f"{base}{bit}" if base in ports else spice_name(("bit", base, int(bit)), {})
+    return spice_name(("net", name), {})
 
 
 def read_spef(path):
